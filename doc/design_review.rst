@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before design work began. Each finding below was shown with a failing case, and
+the plan was changed before any circuit was drawn. The last column names the test or run that covers the
+finding in this project. Results of the recorded runs follow the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A plain 4:1 output mux behind four inverters whose inputs are all tied to the ring node loads
+       each node with four inverter gates. At ss_hot the element delay becomes 140 ps to 170 ps and the
+       ring runs at 320 MHz to 400 MHz, below 500 MHz.
+     - serious
+     - Steer the stage input to the selected inverter alone through one-hot transmission gates, hold
+       idle inputs low. Budget 95 ps per stage and 120 ps per NAND at ss_hot.
+     - Bench ``stage`` at ss_hot (run below), rows ring_frequency_zero and ring_frequency_tuned.
+   * - R2
+     - Without the synchronizer's second flop and the cycle that START spends low, the overhead came to
+       32.5 ns to 33 ns against 30 ns.
+     - serious
+     - The sampler stops the race on the edge that sees the second equal value, restarts on the next,
+       and publishes only if the third value, arriving on that edge, agrees.
+     - Row overhead, with the CLK phase at collapse printed by the sample bench. Sampler test in Icarus.
+   * - R3
+     - A TSPC budgeted by toggle rate alone stops counting about 53 cycles before collapse at ff_cold,
+       because one tap phase shrinks to the collapse gap g_c.
+     - serious
+     - Tap buffer and TSPC are budgeted by the shortest phase they count, g_c with 30% margin.
+     - Bench ``pulse`` at ss_hot and ff_cold (run below), rows count_exact_typical and count_exact.
+   * - R4
+     - NANDs of ring size give about 4.8 ps sigma of skew, near 11 ps worst over 30 samples.
+     - serious
+     - NAND pull-down devices of about 0.8 um² gate area, one START buffer with mirrored branches.
+     - Row injection_skew, 30 mismatch samples at every corner.
+   * - R5
+     - Thermal jitter was overstated by a factor of three, and so was the min-entropy.
+     - serious
+     - The estimate is now 1.2 to 2.2 bits per 3-bit sample, and the NIST stretch row is expected to
+       be missed at the default window.
+     - Model bench (not yet built), stretch row nist_tests.
+   * - R6
+     - Configurations chosen on the core deck's mismatch draws were judged on the whole-circuit deck's,
+       which are different draws.
+     - serious
+     - Every run of the sample bench uses the one whole-circuit netlist and changes only the
+       configuration and the stop time. The bench fails when the element delays of a final run differ
+       from those it predicted from by more than 0.5 ps.
+     - Rows count_cases_shortest and count_cases_longest.
+   * - R7
+     - After a reset in mid-race the counter keeps its value, and the first race reports a false timeout.
+     - minor
+     - START and CNT_RST_N are held low during RST_N, and every race opens with a cleared counter.
+     - Reset test in Icarus (row logic_reset) and the sampler test.
+   * - R8
+     - A block straddling a change of configuration averages two means into the window.
+     - minor
+     - A change of mode or configuration restarts the block without BLOCK_OK.
+     - Logic bench (not yet built, the tuner is pending).
+   * - R9
+     - An attack on the last 53 samples of each block leaves the block mean in the window.
+     - minor
+     - The repetition count and adaptive proportion tests of NIST SP 800-90B run on every sample.
+     - Logic bench (not yet built, the tuner is pending).
+   * - R10
+     - A window written with its low bound above its high bound made the search run forever.
+     - minor
+     - The bounds are registers that reset to 70 and 85. A bad window is refused with FAIL, and the
+       search stops with FAIL after 500 trials.
+     - Sampler test in Icarus (refused window). Search limit: logic bench, not yet built.
+   * - R11
+     - Three idle inverters per stage switched on every edge, about 25 pJ/bit.
+     - minor
+     - Steering the input (R1) removes that charge. About 9 pJ/bit for the ring.
+     - Stretch row energy_per_bit (model bench, not yet built).
+   * - R12
+     - Twenty whole-circuit races could fill the 30 minutes of CI on 8 cores.
+     - minor
+     - Two configurations aimed near 35 and 60 cycles, and one ss_hot run timed against 6 minutes of CPU.
+     - CPU time of the sample bench at ss_hot (run below).
+   * - S1
+     - The two configurations of a mismatch sample may share the sign of Delta, so only one polarity of
+       the shrinking tap pulse is ever tested, while the tuner accepts either sign.
+     - serious
+     - The sample bench picks the two configurations with opposite signs of Delta and fails unless the
+       tap waveforms show one narrowing high phase and one narrowing low phase. The pulse bench sweeps
+       both polarities.
+     - Rows count_exact_typical and count_exact, bench ``pulse``.
+   * - S2
+     - Races aimed near 35 and 60 cycles never ripple from 255 to 256 and end at a random CLK phase, so
+       the measured overhead leaves out the worst settling and the worst wait.
+     - serious
+     - The sample bench builds the overhead from the 255-to-256 settling time of the counter, measured
+       at the same corner, one full CLK period, and the measured delay from the capturing CLK edge to the
+       next START, and reports the larger of that and the overhead measured on the race.
+     - Row overhead.
+
+Findings S1 and S2 come from a second reading of the plan and the specification.
