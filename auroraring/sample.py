@@ -5,9 +5,9 @@ stop time, so each run sees the same mismatch draws (design review R6)."""
 
 import os
 import re
-import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,12 +16,13 @@ from . import waveform
 from .waveform import RING, MeasureError
 
 CLK_PERIOD = 5e-9
-RESET_RELEASE = 11e-9
+RESET_RELEASE = 1e-9
 TARGETS = (35, 60)
 WINDOW = (30, 100)
 CANDIDATES = 20000
 DELAY_TOLERANCE = 0.5e-12
-SETTLE_PERIOD = 1e-9
+SETTLE_PERIOD = 0.4e-9
+FIRST_CHARACTERISE_STOP = 30e-9
 
 STAGE_ELEMENTS = [stage if stage <= 8 else stage + 1 for stage in range(1, 17)]
 RING_NODES = [f"xdut.xcore.n{element}" for element in range(RING)]
@@ -72,19 +73,19 @@ def flattened(path, setting):
 
 
 def register_stimulus(config):
-    """d_source lines: write CFG_IN, then ENABLE and MANUAL, each held for one CLK edge."""
+    """d_source lines: write CFG_IN, then ENABLE and MANUAL, on the first two CLK edges after reset."""
     def state(we, address, data):
         bits = [we, address & 1, address >> 1 & 1] + [data >> bit & 1 for bit in range(32)]
         return " ".join(f"{bit}s" for bit in bits)
 
     rows = [(0, state(0, 0, 0)),
-            (3 * CLK_PERIOD, state(1, 1, config)),
-            (4 * CLK_PERIOD, state(1, 0, 0b11)),
-            (5 * CLK_PERIOD, state(0, 0, 0))]
+            (0.3 * CLK_PERIOD, state(1, 1, config)),
+            (1.1 * CLK_PERIOD, state(1, 0, 0b11)),
+            (2.1 * CLK_PERIOD, state(0, 0, 0))]
     return "\n".join(f"{time:.4e} {value}" for time, value in rows) + "\n"
 
 
-def whole_deck(setting, name, stop, saves):
+def whole_deck(setting, name, stop, saves, until_restart=False):
     register_nodes = " ".join(["reg_we", "reg_addr0", "reg_addr1"] + [f"reg_wdata{bit}" for bit in range(32)])
     ports = " ".join(["clk", "rst_n", register_nodes] + [f"count{bit}" for bit in range(9)] + ["random_valid", "alert", "vdd", "0"])
     return f"""* sample {name} at {setting.corner}
@@ -106,12 +107,13 @@ aregisters [{register_nodes}] registers
 .model registers d_source(input_file="{name}.registers")
 
 xdut {ports} auroraring
-
+{RESTART_FLAG if until_restart else ""}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {" ".join(f"v({node})" for node in saves)}
+{f"stop when v(published) > 0.5 when v(xdut.start) > {0.9 * setting.vdd:.3f}" if until_restart else ""}
 tran 10p {stop:.4e} 0 50p
 wrdata {name}.txt {" ".join(f"v({node})" for node in saves)}
 .endc
@@ -119,12 +121,20 @@ wrdata {name}.txt {" ".join(f"v({node})" for node in saves)}
 """
 
 
-def settle_deck(setting):
-    """The counter alone, stepped to 256 by a tap-like clock, to time the 255-to-256 ripple.
+# the race is the costly part of a run, so a final run ends as START rises again after the first RANDOM_VALID
+RESTART_FLAG = """
+* set by the first RANDOM_VALID pulse
+bpublished 0 published i=1m*u(v(random_valid)-{vdd}/2)
+cpublished published 0 1p
+rpublished published 0 1g
+"""
 
-    Each output is loaded by the first synchronizer flop that it feeds, with its clock held low."""
+
+def settle_deck(setting):
+    """The counter alone, stepped to 256 by a tap-like clock, to time the 255-to-256 ripple."""
     bits = " ".join(f"q{bit}" for bit in range(9))
-    loads = "\n".join(f"xload{bit} load{bit} loadn{bit} 0 q{bit} rst_n vdd 0 sg13g2_dfrbp_1" for bit in range(9))
+    # D input of the first synchronizer flop, 1.55 fF in the kit's typical Liberty, as a capacitor to halve the run
+    loads = "\n".join(f"xload{bit} q{bit} 0 cparasitic c=1.6f" for bit in range(9))
     return f"""* counter settling at {setting.corner}
 .include {setting.header}
 .include {setting.netlist}
@@ -145,7 +155,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(tap) {" ".join(f"v(q{bit})" for bit in range(9))}
-tran 20p {5e-9 + 256 * SETTLE_PERIOD + 8e-9:.4e}
+tran 10p {5e-9 + 256 * SETTLE_PERIOD + 8e-9:.4e} 0 25p
 wrdata settle.txt v(tap) {" ".join(f"v(q{bit})" for bit in range(9))}
 .endc
 .end
@@ -157,15 +167,23 @@ def simulate(setting, name, deck, files=None):
     (folder / f"{name}.sp").write_text(deck)
     for file_name, text in (files or {}).items():
         (folder / file_name).write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    setting.cpu_seconds.append((name, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before))
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or ERRORS.search(log):
+    with open(folder / f"{name}.log", "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    setting.cpu_seconds.append((name, usage.ru_utime + usage.ru_stime))
+    log = (folder / f"{name}.log").read_text(errors="replace")
+    if process.returncode != 0 or ERRORS.search(log):
         found = ERRORS.search(log)
-        raise BenchError(f"ngspice run {name} failed ({found[0].strip() if found else f'exit code {done.returncode}'}); see {folder / name}.log")
+        raise BenchError(f"ngspice run {name} failed ({found[0].strip() if found else f'exit code {process.returncode}'}); see {folder / name}.log")
     return read_table(folder / f"{name}.txt")
+
+
+def in_parallel(*calls):
+    """Runs each (function, arguments) in its own thread; every ngspice run stays single-threaded."""
+    with ThreadPoolExecutor(max_workers=len(calls)) as pool:
+        futures = [pool.submit(function, *arguments) for function, arguments in calls]
+        return [future.result() for future in futures]
 
 
 def read_table(path):
@@ -233,27 +251,34 @@ def settle_time(setting):
     return settled[0] - last_edge
 
 
-def characterise(setting):
-    """Fall and rise delays of every element with every stage on inverter k, k = 0 to 3."""
-    fall, rise, starts, revolution = np.zeros((4, RING)), np.zeros((4, RING)), [], []
-    for choice in range(4):
-        config = int(f"{choice:02b}" * 16, 2)
-        stop = 8 * CLK_PERIOD + 10e-9
-        table = run_race(setting, f"inverter{choice}", config, stop, RING_NODES + ["xdut.start"])
-        time = table["time"]
-        start = start_edges(table, setting.vdd)[0][0]
-        nodes = [column(table, node) for node in RING_NODES]
-        try:
-            fall[choice], rise[choice] = waveform.element_delays(time, nodes, setting.vdd, start, revolutions=3)
-        except MeasureError as error:
-            raise BenchError(f"element delays on inverter {choice}: {error}") from None
-        starts.append(start)
-        revolution.append(np.sum(fall[choice] + rise[choice]) / 2)
-    return fall, rise, float(np.mean(revolution))
+def characterise_one(setting, choice, stop):
+    config = int(f"{choice:02b}" * 16, 2)
+    table = run_race(setting, f"inverter{choice}", config, stop, RING_NODES + ["xdut.start"])
+    start = start_edges(table, setting.vdd)[0][0]
+    nodes = [column(table, node) for node in RING_NODES]
+    try:
+        fall, rise = waveform.element_delays(table["time"], nodes, setting.vdd, start, revolutions=3)
+    except MeasureError as error:
+        raise BenchError(f"element delays on inverter {choice}: {error}") from None
+    return start, fall, rise
 
 
-def run_race(setting, name, config, stop, saves):
-    return simulate(setting, name, whole_deck(setting, name, stop, saves), {f"{name}.registers": register_stimulus(config)})
+def characterise(setting, first=None):
+    """Fall and rise delays of every element with every stage on inverter k, k = 0 to 3.
+
+    The first run sets the stop time of the other three, which then run side by side."""
+    start, fall0, rise0 = first or characterise_one(setting, 0, FIRST_CHARACTERISE_STOP)
+    revolution = np.sum(fall0 + rise0) / 2
+    stop = start + 5 * revolution
+    others = in_parallel(*[(characterise_one, (setting, choice, stop)) for choice in (1, 2, 3)])
+    fall = np.array([fall0] + [item[1] for item in others])
+    rise = np.array([rise0] + [item[2] for item in others])
+    return fall, rise, float(np.mean(np.sum(fall + rise, axis=1) / 2))
+
+
+def run_race(setting, name, config, stop, saves, until_restart=False):
+    deck = whole_deck(setting, name, stop, saves, until_restart)
+    return simulate(setting, name, deck, {f"{name}.registers": register_stimulus(config)})
 
 
 def stage_choices(config):
@@ -311,14 +336,11 @@ def choose(setting, fall, rise):
 def final_run(setting, name, config, predicted_cycles, revolution, fall, rise):
     choices = stage_choices(config)
     saves = RING_NODES + COUNTER_NODES + MONITOR_NODES
-    for attempt, factor in enumerate((1.6, 3.0)):
-        stop = 8 * CLK_PERIOD + (factor * predicted_cycles + 8) * revolution + 12 * CLK_PERIOD
-        table = run_race(setting, f"{name}_{attempt}", config, stop, saves)
-        starts, stops = start_edges(table, setting.vdd)
-        if len(stops) and len(starts) > 1 and published_count(table, setting.vdd, stops[0]):
-            break
-    else:
-        raise BenchError(f"{name}: no published sample after {predicted_cycles:.0f} predicted cycles")
+    stop = 4 * CLK_PERIOD + (3 * predicted_cycles + 8) * revolution + 16 * CLK_PERIOD
+    table = run_race(setting, name, config, stop, saves, until_restart=True)
+    starts, stops = start_edges(table, setting.vdd)
+    if not (len(stops) and len(starts) > 1 and published_count(table, setting.vdd, stops[0])):
+        raise BenchError(f"{name}: no published sample and restart within three times the {predicted_cycles:.0f} predicted cycles")
     time, vdd = table["time"], setting.vdd
     start, stop = starts[0], stops[0]
     nodes = [column(table, node) for node in RING_NODES]
@@ -352,17 +374,31 @@ def final_run(setting, name, config, predicted_cycles, revolution, fall, rise):
             "direct": restart - last_edge, "published": valid}
 
 
+def prepare(setting):
+    """The top level with the controller read in, and the co-simulation linked into the run folder."""
+    (setting.folder / "top.spice").write_text(flattened(setting.root / "cells/auroraring.spice", setting) + "\n")
+    link = setting.folder / "cosim.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(setting.cosim)
+
+
 def main():
     setting = Setting()
-    settle = settle_time(setting)
-    fall, rise, revolution = characterise(setting)
+    corners = os.environ.get("AURORARING_SAMPLE_CORNERS")
+    if corners and setting.corner not in corners.split(","):
+        raise BenchError(f"not run at {setting.corner}: AURORARING_SAMPLE_CORNERS={corners} limits this bench to those corners, "
+                         f"because one whole-circuit sample takes over an hour of CPU")
+    prepare(setting)
+    settle, first = in_parallel((settle_time, (setting,)), (characterise_one, (setting, 0, FIRST_CHARACTERISE_STOP)))
+    fall, rise, revolution = characterise(setting, first)
     short, long, collapse_gap = choose(setting, fall, rise)
     print(f"# {setting.corner} sample {setting.seed}: revolution {revolution * 1e9:.3f} ns, collapse gap {collapse_gap * 1e12:.0f} ps, "
           f"settling 255 to 256 {settle * 1e9:.3f} ns")
-    results = []
     for label, (cycles, config, delta) in (("short", short), ("long", long)):
         print(f"# {label}: configuration 0x{config:08x}, Delta {delta * 1e12:+.3f} ps, predicted {cycles:.1f} cycles")
-        results.append(final_run(setting, label, config, cycles, revolution, fall, rise))
+    results = in_parallel(*[(final_run, (setting, label, config, cycles, revolution, fall, rise))
+                            for label, (cycles, config, delta) in (("short", short), ("long", long))])
     for result in results:
         print(f"# {result['name']}: COUNT {result['count']}, cycles {result['cycles']}, narrowing {result['narrowing']} phase, "
               f"delays within {result['deviation'] * 1e12:.2f} ps of the prediction, "

@@ -26,7 +26,7 @@ xdut clk rst_n reg_we reg_addr0 reg_addr1
 .control
 set num_threads=1
 save v(xdut.start) v(vdd) i(vdd)
-tran 2p 60n
+tran 10p 46n 0 20p
 let half = 0.5 * v(vdd)[0]
 meas tran race_start when v(xdut.start)=$&half rise=1
 let window_start = race_start + 2n

@@ -1,167 +1,255 @@
 pulse-width sweep of tap buffer and counter
 
+.include ../cells/auroraring_stage.spice
 .include ../cells/auroraring_tapbuf.spice
 .include ../cells/auroraring_counter.spice
-.include ../cells/auroraring_sync.spice
 
-.param period=800p
-.param step=2.5p
-.param widest=260p
+.param width=400p rest=0 peak=1 pulses=5 period=700p first=1.5n
 
-vdd vdd 0 {vdd}
+vsupply vdd 0 {vdd}
+vground vss 0 0
 
-* vernier sources
-* Two square waves whose periods differ by one step overlap for a time that shrinks by one
-* step each cycle. A kit NAND gate takes the overlap, so every edge at the tap is a gate's.
-va a_source 0 pulse(0 {vdd} 3n 40p 40p {widest} {period})
-vb b_source 0 pulse(0 {vdd} 3n 40p 40p {widest} {period+step})
-xra a_source a vss rppd w=0.5u l=2u
-xrb b_source b vss rppd w=0.5u l=2u
-vss vss 0 0
-xoverlap overlap_n a b vdd vss sg13g2_nand2_1
+* pulse train through a real driver
+* The kit inverter stands for stage 3 and the stage below is stage 4, so the pulses reach
+* the tap node with ring edges. rest=1 peak=0 turns the train into short low phases.
+vtrain train_source 0 pulse({rest*vdd} {peak*vdd} {first} 30p 30p {width} {period} {pulses})
+xrtrain train_source train vss rppd w=0.5u l=2u
+xdrive n3 train vdd vss sg13g2_inv_1
+xwire_train train vss cparasitic c=0.5f
+xwire_n3 n3 vss cparasitic c=1f
 
-* high phases shrinking
-xdrive_high ring_high overlap_n vdd vss sg13g2_inv_1
-xnext_high next_high ring_high vdd vss sg13g2_inv_1
-xwire_ring_high ring_high vss cparasitic c=1f
-xtap_high ring_high tap_high vdd vss auroraring_tapbuf
-xwire_tap_high tap_high vss cparasitic c=1f
-xcount_high tap_high rst_n h0 h1 h2 h3 h4 h5 h6 h7 h8 vdd vss auroraring_counter
-xsync_high clk rst_n h0 h1 h2 h3 h4 h5 h6 h7 h8 hs0 hs1 hs2 hs3 hs4 hs5 hs6 hs7 hs8 vdd vss auroraring_sync
+* stage 4 drives the tap node, stage 5 loads it
+xrcfg cfg_low vss vss rppd w=0.5u l=2u
+xwire_cfg cfg_low vss cparasitic c=0.5f
+xstage4 n3 n4 cfg_low cfg_low vdd vss auroraring_stage
+xstage5 n4 n5 cfg_low cfg_low vdd vss auroraring_stage
+xwire_n4 n4 vss cparasitic c=2f
+xwire_n5 n5 vss cparasitic c=1f
+xnext_n5 n5 vss cparasitic c=3f  $ stands for the input of stage 6
 
-* low phases shrinking
-xinvert overlap overlap_n vdd vss sg13g2_inv_1
-xdrive_low ring_low overlap vdd vss sg13g2_inv_1
-xnext_low next_low ring_low vdd vss sg13g2_inv_1
-xwire_ring_low ring_low vss cparasitic c=1f
-xtap_low ring_low tap_low vdd vss auroraring_tapbuf
-xwire_tap_low tap_low vss cparasitic c=1f
-xcount_low tap_low rst_n l0 l1 l2 l3 l4 l5 l6 l7 l8 vdd vss auroraring_counter
-xsync_low clk rst_n l0 l1 l2 l3 l4 l5 l6 l7 l8 ls0 ls1 ls2 ls3 ls4 ls5 ls6 ls7 ls8 vdd vss auroraring_sync
+* tap buffer and counter
+xtap n4 tap vdd vss auroraring_tapbuf
+xwire_tap tap vss cparasitic c=2f
+xcounter tap cnt_rst_n q0 q1 q2 q3 q4 q5 q6 q7 q8 vdd vss auroraring_counter
 
-* clear and control clock
-vrst rst_source 0 pulse(0 {vdd} 2n 100p 100p 1u 2u)
-xrr rst_source rst_in vss rppd w=0.5u l=2u
-xrst rst_n rst_in vdd vss sg13g2_buf_1
-vclk clk_source 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
-xrc clk_source clk_in vss rppd w=0.5u l=2u
-xclk clk clk_in vdd vss sg13g2_buf_1
+* first synchronizer rank as the load, its clock stopped
+xload0 m0 mn0 vss q0 cnt_rst_n vdd vss sg13g2_dfrbp_1
+xload1 m1 mn1 vss q1 cnt_rst_n vdd vss sg13g2_dfrbp_1
+xload2 m2 mn2 vss q2 cnt_rst_n vdd vss sg13g2_dfrbp_1
+xload3 m3 mn3 vss q3 cnt_rst_n vdd vss sg13g2_dfrbp_1
+xload4 m4 mn4 vss q4 cnt_rst_n vdd vss sg13g2_dfrbp_1
+xload5 m5 mn5 vss q5 cnt_rst_n vdd vss sg13g2_dfrbp_1
+xload6 m6 mn6 vss q6 cnt_rst_n vdd vss sg13g2_dfrbp_1
+xload7 m7 mn7 vss q7 cnt_rst_n vdd vss sg13g2_dfrbp_1
+xload8 m8 mn8 vss q8 cnt_rst_n vdd vss sg13g2_dfrbp_1
+xwire_q0 q0 vss cparasitic c=2f
+xwire_q1 q1 vss cparasitic c=2f
+xwire_q2 q2 vss cparasitic c=2f
+xwire_q3 q3 vss cparasitic c=2f
+xwire_q4 q4 vss cparasitic c=2f
+xwire_q5 q5 vss cparasitic c=2f
+xwire_q6 q6 vss cparasitic c=2f
+xwire_q7 q7 vss cparasitic c=2f
+xwire_q8 q8 vss cparasitic c=2f
+
+* counter clear, released before the train
+vclear clear_source 0 pulse(0 {vdd} 0.5n 100p 100p 1u 2u)
+xrclear clear_source clear vss rppd w=0.5u l=2u
+xclear cnt_rst_n clear vdd vss sg13g2_buf_1
+xwire_clear clear vss cparasitic c=0.5f
+xwire_reset cnt_rst_n vss cparasitic c=5f
 
 .control
 set num_threads=1
-save v(vdd) v(ring_high) v(ring_low) v(h0) v(l0)
-+ v(h1) v(h2) v(h3) v(h4) v(h5) v(h6) v(h7) v(h8)
-+ v(l1) v(l2) v(l3) v(l4) v(l5) v(l6) v(l7) v(l8)
-tran 20p 150n
+save v(vdd) v(n4) v(n5) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(xcounter.xbit0.z)
 
-let half = 0.5*vecmax(v(vdd))
-let period = 800p
-let last = length(v(vdd)) - 1
+* sweep settings
+let pulses = 5
+let period = 700p
+let first = 1.5n
+let widest = 400p
+let bisections = 4
+alterparam pulses = $&pulses
+alterparam period = $&period
+alterparam first = $&first
 
-* crossings at each ring node, counted on the saved samples
-let above = v(ring_high) gt half
-let edges_high = above[1,last] - above[0,last-1]
-let rises_high = 0.5*mean(abs(edges_high) + edges_high)*last
-let above = v(ring_low) gt half
-let edges_low = above[1,last] - above[0,last-1]
-let rises_low = 0.5*mean(abs(edges_low) + edges_low)*last
-let above = v(h0) gt half
-let toggles_high = mean(abs(above[1,last] - above[0,last-1]))*last
-let above = v(l0) gt half
-let toggles_low = mean(abs(above[1,last] - above[0,last-1]))*last
-echo "rising crossings: high train $&rises_high, low train $&rises_low"
+* results, kept in the const plot across runs
+let min_high_ps = 0
+let min_low_ps = 0
+let over_high_ps = 0
+let over_low_ps = 0
+let runs = 0
+let polarity = 0
 
-* high train: bit 0 must hold the parity of every rising crossing so far
-let k = 1
-let counted_high = 0
-let shortest_high = 1
-let narrowest_high = 1
-while k le rises_high
-  meas tran rise_at when v(ring_high)=$&half rise=$&k
-  meas tran fall_at when v(ring_high)=$&half fall=$&k
-  let width = fall_at - rise_at
-  let sample_at = rise_at + period - 50p
-  meas tran bit0 find v(h0) at=$&sample_at
-  let expected = k - 2*floor(k/2)
-  let seen = bit0 gt half
-  if width lt narrowest_high
-    let narrowest_high = width
+while polarity lt 2
+  if polarity eq 0
+    alterparam rest = 0
+    alterparam peak = 1
+  else
+    alterparam rest = 1
+    alterparam peak = 0
   end
-  if seen eq expected
-    if counted_high eq k - 1
-      let counted_high = k
-      let shortest_high = width
+  let pass_width = 0
+  let fail_width = 0
+  let pass_phase = 0
+  let fail_phase = 0
+  let steps = 0
+  let searching = 1
+
+  while searching
+    * halve until the first miss, then bisect
+    if fail_width eq 0
+      if pass_width eq 0
+        let width = widest
+      else
+        let width = pass_width/2
+      end
+    else
+      let width = (pass_width + fail_width)/2
+      let steps = steps + 1
+    end
+    alterparam width = $&width
+    reset
+    let stop = first + (pulses - 1)*period + width + 1.2n
+    tran 5p $&stop 0 10p
+    let runs = runs + 1
+
+    * crossings at the tap node and pulses passed on by stage 5
+    let half = 0.5*v(vdd)[0]
+    let last = length(v(vdd)) - 1
+    let above = v(n4) gt half
+    let edges = above[1,last] - above[0,last-1]
+    let rises = 0.5*mean(abs(edges) + edges)*last
+    let falls = 0.5*mean(abs(edges) - edges)*last
+    let above = v(n5) gt half
+    let passed = 0.5*mean(abs(above[1,last] - above[0,last-1]))*last
+
+    * counter value
+    let count = 0
+    let i = 0
+    while i lt 9
+      let count = count + (v(q$&i)[last] gt half)*2^i
+      let i = i + 1
+    end
+
+    * narrowest phase at the tap node
+    let phase = 0
+    if rises eq pulses
+      if falls eq pulses
+        let phase = 1
+        let k = 1
+        while k le pulses
+          meas tran up_at when v(n4)=$&half rise=$&k
+          meas tran down_at when v(n4)=$&half fall=$&k
+          if abs(down_at - up_at) lt phase
+            let phase = abs(down_at - up_at)
+          end
+          let k = k + 1
+        end
+      end
+    end
+    let phase_ps = phase*1e12
+    let width_ps = width*1e12
+    echo "polarity $&polarity: source $&width_ps ps, tap node phase $&phase_ps ps, crossings $&rises, count $&count, passed by stage 5 $&passed"
+
+    let counted = (rises eq pulses) and (count eq pulses)
+    if counted
+      let pass_width = width
+      let pass_phase = phase
+      if fail_width eq 0
+        if width lt 10p
+          let searching = 0
+        end
+      end
+    else
+      let fail_width = width
+      let fail_phase = phase
+      if pass_width eq 0
+        let searching = 0
+      end
+    end
+    if steps ge bisections
+      let searching = 0
+    end
+
+    set run = $curplot
+    setplot const
+    destroy $run
+  end
+
+  if polarity eq 0
+    let min_high_ps = pass_phase*1e12
+    let over_high_ps = fail_phase*1e12
+  else
+    let min_low_ps = pass_phase*1e12
+    let over_low_ps = fail_phase*1e12
+  end
+  let polarity = polarity + 1
+end
+
+* retention with the tap stopped, both states of bit 0 and both clock levels
+let hold_errors = 0
+let hold_droop_mv = 0
+let hold_case = 0
+while hold_case lt 4
+  let hold_pulses = pulses + (hold_case gt 1)
+  if hold_case - 2*floor(hold_case/2) eq 0
+    alterparam rest = 0
+    alterparam peak = 1
+  else
+    alterparam rest = 1
+    alterparam peak = 0
+  end
+  alterparam pulses = $&hold_pulses
+  alterparam width = $&widest
+  reset
+  let settled_at = first + (hold_pulses - 1)*period + widest + 1.5n
+  let stop = settled_at + 40n
+  tran 5p $&stop 0 50p
+  let runs = runs + 1
+
+  let supply = v(vdd)[0]
+  let half = 0.5*supply
+  let last = length(v(vdd)) - 1
+  let before = 0
+  let after = 0
+  let i = 0
+  while i lt 9
+    meas tran bit find v(q$&i) at=$&settled_at
+    let before = before + (bit gt half)*2^i
+    let after = after + (v(q$&i)[last] gt half)*2^i
+    let i = i + 1
+  end
+  let state = hold_pulses - 2*floor(hold_pulses/2)
+  meas tran z_low min v(xcounter.xbit0.z) from=$&settled_at to=$&stop
+  meas tran z_high max v(xcounter.xbit0.z) from=$&settled_at to=$&stop
+  meas tran q_low min v(q0) from=$&settled_at to=$&stop
+  meas tran q_high max v(q0) from=$&settled_at to=$&stop
+  if state eq 1
+    let droop = z_high
+    if supply - q_low gt droop
+      let droop = supply - q_low
+    end
+  else
+    let droop = q_high
+    if supply - z_low gt droop
+      let droop = supply - z_low
     end
   end
-  let k = k + 1
+  if droop*1e3 gt hold_droop_mv
+    let hold_droop_mv = droop*1e3
+  end
+  let hold_errors = hold_errors + (before ne hold_pulses) + (after ne before)
+  echo "hold case $&hold_case: count $&before after the train, $&after after 40 ns"
+
+  set run = $curplot
+  setplot const
+  destroy $run
+  let hold_case = hold_case + 1
 end
 
-* low train: the rising crossing that ends each low phase must toggle bit 0
-let k = 1
-let counted_low = 0
-let shortest_low = 1
-let narrowest_low = 1
-while k le rises_low
-  meas tran fall_at when v(ring_low)=$&half fall=$&k
-  meas tran rise_at when v(ring_low)=$&half rise=$&k
-  let width = rise_at - fall_at
-  let sample_at = rise_at + period - 50p
-  meas tran bit0 find v(l0) at=$&sample_at
-  let expected = k - 2*floor(k/2)
-  let seen = bit0 gt half
-  if width lt narrowest_low
-    let narrowest_low = width
-  end
-  if seen eq expected
-    if counted_low eq k - 1
-      let counted_low = k
-      let shortest_low = width
-    end
-  end
-  let k = k + 1
-end
-
-* final counts, and retention over 40 ns with the clock stopped
-let count_high_before = 0
-let count_high_after = 0
-let count_low_before = 0
-let count_low_after = 0
-let i = 0
-while i lt 9
-  meas tran bit find v(h$&i) at=105n
-  let count_high_before = count_high_before + (bit gt half)*2^i
-  meas tran bit find v(h$&i) at=148n
-  let count_high_after = count_high_after + (bit gt half)*2^i
-  meas tran bit find v(l$&i) at=105n
-  let count_low_before = count_low_before + (bit gt half)*2^i
-  meas tran bit find v(l$&i) at=148n
-  let count_low_after = count_low_after + (bit gt half)*2^i
-  let i = i + 1
-end
-let chain_error = abs(count_high_after - toggles_high) + abs(count_low_after - toggles_low)
-let hold_error = abs(count_high_after - count_high_before) + abs(count_low_after - count_low_before)
-echo "counts: high $&count_high_after of $&rises_high crossings, low $&count_low_after of $&rises_low crossings"
-
-let shortest_high_ps = shortest_high*1e12
-let shortest_low_ps = shortest_low*1e12
-let narrowest_high_ps = narrowest_high*1e12
-let narrowest_low_ps = narrowest_low*1e12
-if counted_high gt 0
-  if counted_high lt rises_high
-    print shortest_high_ps
-  else
-    echo "high train: every crossing counted, the driver gave out first"
-  end
-end
-if counted_low gt 0
-  if counted_low lt rises_low
-    print shortest_low_ps
-  else
-    echo "low train: every crossing counted, the driver gave out first"
-  end
-end
-print counted_high counted_low narrowest_high_ps narrowest_low_ps
-print chain_error hold_error
+print min_high_ps min_low_ps over_high_ps over_low_ps
+print hold_errors hold_droop_mv runs
 .endc
 
 .end
