@@ -4,24 +4,26 @@ pulse-width sweep of tap buffer and counter
 .include ../cells/auroraring_tapbuf.spice
 .include ../cells/auroraring_counter.spice
 
-.param width=400p rest=0 peak=1 pulses=5 period=700p first=1.5n
+.param width=300p rest=0 peak=1 pulses=5 period=1.2n first=1.5n
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
 * pulse train through a real driver
-* The kit inverter stands for stage 3 and the stage below is stage 4, so the pulses reach
-* the tap node with ring edges. rest=1 peak=0 turns the train into short low phases.
+* A kit inverter into a ring node has about the budgeted element delay at ss_hot, so two of them
+* stand for elements 2 and 3 and the tap node sees ring edges. rest=1 peak=0 turns the train
+* into short low phases.
 vtrain train_source 0 pulse({rest*vdd} {peak*vdd} {first} 30p 30p {width} {period} {pulses})
 xrtrain train_source train vss rppd w=0.5u l=2u
-xdrive n3 train vdd vss sg13g2_inv_1
+xdrive3 n3 train vdd vss sg13g2_inv_1
+xdrive4 n4 n3 vdd vss sg13g2_inv_1
 xwire_train train vss cparasitic c=0.5f
 xwire_n3 n3 vss cparasitic c=1f
+xnext_n3 n3 vss cparasitic c=5f  $ stands for the rest of a ring node
 
-* stage 4 drives the tap node, stage 5 loads it
+* stage 5 loads the tap node
 xrcfg cfg_low vss vss rppd w=0.5u l=2u
 xwire_cfg cfg_low vss cparasitic c=0.5f
-xstage4 n3 n4 cfg_low cfg_low vdd vss auroraring_stage
 xstage5 n4 n5 cfg_low cfg_low vdd vss auroraring_stage
 xwire_n4 n4 vss cparasitic c=2f
 xwire_n5 n5 vss cparasitic c=1f
@@ -65,9 +67,10 @@ save v(vdd) v(n4) v(n5) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(
 
 * sweep settings
 let pulses = 5
-let period = 700p
+let period = 1.2n
 let first = 1.5n
-let widest = 400p
+let widest = 300p
+let shrink = 0.7
 let bisections = 4
 alterparam pulses = $&pulses
 alterparam period = $&period
@@ -76,8 +79,8 @@ alterparam first = $&first
 * results, kept in the const plot across runs
 let min_high_ps = 0
 let min_low_ps = 0
-let over_high_ps = 0
-let over_low_ps = 0
+let missed_high_ps = 0
+let missed_low_ps = 0
 let runs = 0
 let polarity = 0
 
@@ -97,12 +100,12 @@ while polarity lt 2
   let searching = 1
 
   while searching
-    * halve until the first miss, then bisect
+    * shrink until the first miss, then bisect
     if fail_width eq 0
       if pass_width eq 0
         let width = widest
       else
-        let width = pass_width/2
+        let width = pass_width*shrink
       end
     else
       let width = (pass_width + fail_width)/2
@@ -132,20 +135,19 @@ while polarity lt 2
       let i = i + 1
     end
 
-    * narrowest phase at the tap node
+    * mean phase at the tap node, crossings interpolated within each step
     let phase = 0
-    if rises eq pulses
-      if falls eq pulses
-        let phase = 1
-        let k = 1
-        while k le pulses
-          meas tran up_at when v(n4)=$&half rise=$&k
-          meas tran down_at when v(n4)=$&half fall=$&k
-          if abs(down_at - up_at) lt phase
-            let phase = abs(down_at - up_at)
-          end
-          let k = k + 1
-        end
+    if (rises eq pulses) and (falls eq pulses)
+      let early = v(n4)[0,last-1]
+      let late = v(n4)[1,last]
+      let upper = (early gt late)*early + (early le late)*late
+      let lower = (early gt late)*late + (early le late)*early
+      let share = (lower gt half) + (upper gt half)*(lower le half)*(upper - half)/(upper - lower + 1e-12)
+      let high_time = mean(share*(time[1,last] - time[0,last-1]))*last
+      if polarity eq 0
+        let phase = high_time/pulses
+      else
+        let phase = (time[last] - time[0] - high_time)/pulses
       end
     end
     let phase_ps = phase*1e12
@@ -179,10 +181,10 @@ while polarity lt 2
 
   if polarity eq 0
     let min_high_ps = pass_phase*1e12
-    let over_high_ps = fail_phase*1e12
+    let missed_high_ps = fail_phase*1e12
   else
     let min_low_ps = pass_phase*1e12
-    let over_low_ps = fail_phase*1e12
+    let missed_low_ps = fail_phase*1e12
   end
   let polarity = polarity + 1
 end
@@ -211,20 +213,23 @@ while hold_case lt 4
   let supply = v(vdd)[0]
   let half = 0.5*supply
   let last = length(v(vdd)) - 1
+  let window = time ge settled_at
+  let start = length(time) - mean(window)*length(time)
   let before = 0
   let after = 0
   let i = 0
   while i lt 9
-    meas tran bit find v(q$&i) at=$&settled_at
-    let before = before + (bit gt half)*2^i
+    let before = before + (v(q$&i)[start] gt half)*2^i
     let after = after + (v(q$&i)[last] gt half)*2^i
     let i = i + 1
   end
+
+  * worst distance from the rail of the state node and of bit 0
   let state = hold_pulses - 2*floor(hold_pulses/2)
-  meas tran z_low min v(xcounter.xbit0.z) from=$&settled_at to=$&stop
-  meas tran z_high max v(xcounter.xbit0.z) from=$&settled_at to=$&stop
-  meas tran q_low min v(q0) from=$&settled_at to=$&stop
-  meas tran q_high max v(q0) from=$&settled_at to=$&stop
+  let z_high = vecmax(v(xcounter.xbit0.z)*window)
+  let z_low = vecmin(v(xcounter.xbit0.z) + 10*(1 - window))
+  let q_high = vecmax(v(q0)*window)
+  let q_low = vecmin(v(q0) + 10*(1 - window))
   if state eq 1
     let droop = z_high
     if supply - q_low gt droop
@@ -248,7 +253,7 @@ while hold_case lt 4
   let hold_case = hold_case + 1
 end
 
-print min_high_ps min_low_ps over_high_ps over_low_ps
+print min_high_ps min_low_ps missed_high_ps missed_low_ps
 print hold_errors hold_droop_mv runs
 .endc
 

@@ -35,3 +35,48 @@ Stepping the counter to 256 at a 1 ns period with nine sg13g2_dfrbp_1 loads took
 CPU at tt. The run now steps at 0.4 ns, which is still longer than twice the shortest phase that the
 counter must count at ss_hot, and loads each output with 1.6 fF for the D input of the first synchronizer
 flop (1.55 fF in the kit's typical Liberty).
+
+Stage delay far over its budget
+-------------------------------
+
+The one-stage bench at ss_hot gave 277.6 ps (rise) and 286.8 ps (fall) on the first cut, against the 95 ps
+stage budget. The stage has two transmission gates in series with its inverter, eight gate sides on every
+ring node and the channel charge of the conducting gates. Sizing was tried in a scratch copy of the bench
+chain, at ss_hot, by the mean of rise and fall:
+
+- the first cut, inverter 1.0/1.4 um and both gates 0.5/0.8 um, gave 282.4 ps;
+- the whole stage scaled 1, 2 and 4 times, with the gates at 0.25, 0.5 and 1 times their first ratio to
+  the inverter, gave 257 ps at best;
+- one size at a time from the doubled stage gave 252.3 ps, and that ratio scaled 0.5 to 3 times stayed
+  within 248 ps to 269 ps;
+- with the gate junction areas halved the stage is still 226 ps, and with them near zero 204 ps.
+
+The adopted sizes (input gate 0.8/1.1 um, inverter 2.0/2.8 um, output gate 1.5/2.0 um) give 243.0 ps and
+261.8 ps in the stage bench. In the same simulator an inverter of sg13g2_inv_1 widths takes 119 ps to
+124 ps at fan-out four at ss_hot, so the 95 ps budget lies below a plain FO4 inverter here. The stage
+topology cannot meet the ring frequency rows at the slow corners, and the rows stay open until the
+architecture is changed.
+
+Launch depending on the idle time
+---------------------------------
+
+The skew of one ss_cold sample moved from 1.18 ps to 1.31 ps as START stayed low from 0.5 ns to 2 ns.
+The middle node of each NAND crept up by leakage through the ring-input device. A 0.3 um PMOS now holds
+the middle node at VDD while START is low, and the launch no longer depends on the idle time.
+
+Operating point of the core
+---------------------------
+
+Plain Newton fails on the core and counter, and gmin stepping took 700 to 1,400 iterations (source
+stepping alone failed at ss_cold). The race and skew benches start from the static pattern of the ring
+with ``uic``. The first hints had the nodes of the second half of the ring inverted, because NAND B's
+output is high while START is low.
+
+Tolerance of the whole-circuit runs
+-----------------------------------
+
+A 22 ns whole-circuit run at tt took 137 s with ``reltol=1e-3`` and 254 s with ``reltol=1e-4``, but the
+ring node crossings of the two runs drifted apart by about 17 ps per revolution, far more than the
+picosecond differences the sample bench predicts from. All runs keep ``reltol=1e-4``. The KLU solver,
+now set for every simulation, took 115 s where the default solver took 208 s on a 20 ns run. KLU
+gives wrong ``.noise`` results in ngspice, so a ``.noise`` deck must set the default solver back.

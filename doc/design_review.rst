@@ -103,3 +103,37 @@ finding in this project. Results of the recorded runs follow the table.
      - Row overhead.
 
 Findings S1 and S2 come from a second reading of the plan and the specification.
+
+Recorded runs
+-------------
+
+R1, one stage between two stages
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/auroraring.toml stage --corner ss_hot`` (schematic, nominal devices) drives a
+chain of four stages per inverter choice from an sg13g2_buf_1 and measures the third stage, loaded by
+the fourth and its own load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rise
+     - Fall
+     - Budget
+   * - ss_hot
+     - 243.0 ps
+     - 261.8 ps
+     - 95 ps
+   * - tt
+     - 147.7 ps
+     - 159.3 ps
+     -
+
+The four inverter choices agree within 0.05 ps. The budget is missed by a factor of 2.8. The first cut
+gave 277.6 ps and 286.8 ps. Scaling the whole stage, scaling the gates against the inverter and sizing one
+device at a time (recorded in the design notes) brought the mean to 252 ps at best, and even with the
+gate junctions removed the stage takes 204 ps. An inverter of sg13g2_inv_1 widths at fan-out four takes
+119 ps to 124 ps at ss_hot in the same simulator, so the budget is below a plain FO4 delay in these
+models. The ring therefore runs at 238 MHz at ss_hot and 390 MHz at tt (race bench), and the topology
+does not hold at the slow corners. The ring frequency rows stay open with these figures.
