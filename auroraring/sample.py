@@ -112,7 +112,7 @@ xdut {ports} auroraring
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save {" ".join(f"v({node})" for node in saves)}
+save {" ".join(f"v({node})" for node in saves + (["published"] if until_restart else []))}
 {f"stop when v(published) > 0.5 when v(xdut.start) > {0.9 * setting.vdd:.3f}" if until_restart else ""}
 tran 10p {stop:.4e} 0 50p
 wrdata {name}.txt {" ".join(f"v({node})" for node in saves)}
@@ -334,10 +334,14 @@ def choose(setting, fall, rise):
 
 
 def final_run(setting, name, config, predicted_cycles, revolution, fall, rise):
-    choices = stage_choices(config)
     saves = RING_NODES + COUNTER_NODES + MONITOR_NODES
     stop = 4 * CLK_PERIOD + (3 * predicted_cycles + 8) * revolution + 16 * CLK_PERIOD
     table = run_race(setting, name, config, stop, saves, until_restart=True)
+    return measure_final(setting, name, table, config, predicted_cycles, fall, rise)
+
+
+def measure_final(setting, name, table, config, predicted_cycles, fall, rise):
+    choices = stage_choices(config)
     starts, stops = start_edges(table, setting.vdd)
     if not (len(stops) and len(starts) > 1 and published_count(table, setting.vdd, stops[0])):
         raise BenchError(f"{name}: no published sample and restart within three times the {predicted_cycles:.0f} predicted cycles")

@@ -80,3 +80,35 @@ ring node crossings of the two runs drifted apart by about 17 ps per revolution,
 picosecond differences the sample bench predicts from. All runs keep ``reltol=1e-4``. The KLU solver,
 now set for every simulation, took 115 s where the default solver took 208 s on a 20 ns run. KLU
 gives wrong ``.noise`` results in ngspice, so a ``.noise`` deck must set the default solver back.
+
+Counter missing pulses that the ring still carries
+--------------------------------------------------
+
+The pulse bench showed the first-cut tap buffer and TSPC missing 226.5 ps and 213.5 ps phases at ss_hot,
+and 88.4 ps and 83.0 ps at ff_cold, that the next ring stage still passed. The TSPC's output keeper took
+its sense from q, which carries the counter load, so a half-switched node was restored to the old state.
+The clocked device of the first stack sat at the bottom, so its internal node was precharged and the
+output fell late. The two-stage tap buffer ran at fan-outs of 2.7 and about 4, and narrow pulses
+collapsed in it. The keeper now has its own small inverter, the clocked device sits next to the output
+node, and the tap buffer has four stages (0.5/0.7 um to 2.0/2.8 um). Six stages and a 2:1 P:N ratio were
+also tried and not kept: the first gained nothing, the second unbalanced the two phases. The tap buffer's
+first stage is now wider, which adds about 0.45 um of gate to ring nodes n4 and n13.
+
+A first pulse bench used a 700 ps period, and at ss_hot the tap node did not return to the rail between
+pulses. The bench now uses a 1.2 ns period.
+
+Final sample runs that never stopped
+------------------------------------
+
+The final runs of the sample bench end when START rises again after the first RANDOM_VALID, by an ngspice
+``stop when`` on a flag node. The first version left the flag out of the ``save`` list, so ngspice could
+not read it, printed an error at every step and ran on to the fallback stop time, three times the
+predicted race. The flag node is now saved with the waveforms.
+
+Sample bench past its time-out
+------------------------------
+
+The first sample run at tt ran its settling run, four characterisation runs and two final runs one after
+another and hit the 40 minute time-out of the bench in the final runs. The settling run and the first
+characterisation run now run side by side, then the other three characterisation runs, then the two
+final runs, each ngspice run on one thread, and the bench's time-out is 150 minutes.

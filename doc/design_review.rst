@@ -137,3 +137,39 @@ gate junctions removed the stage takes 204 ps. An inverter of sg13g2_inv_1 width
 119 ps to 124 ps at ss_hot in the same simulator, so the budget is below a plain FO4 delay in these
 models. The ring therefore runs at 238 MHz at ss_hot and 390 MHz at tt (race bench), and the topology
 does not hold at the slow corners. The ring frequency rows stay open with these figures.
+
+R3, shortest tap phase counted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/auroraring.toml pulse --corner ss_hot`` and ``--corner ff_cold`` (schematic,
+nominal devices). Two sg13g2_inv_1 in series drive the tap node, which is loaded by the real stage 5, the
+tap buffer and a wire. Each run clears the counter, sends five pulses of one width and reads the count.
+The width shrinks until the first miss and is then bisected, for short high phases and for short low
+phases. Phases are measured at the tap node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Shortest high phase counted
+     - Shortest low phase counted
+     - g_c with 30% margin (budget)
+     - Stage 5 stops passing
+   * - ss_hot
+     - 181.7 ps
+     - 176.1 ps
+     - 146 ps
+     - about 215 ps to 223 ps
+   * - ff_cold
+     - 70.7 ps
+     - 68.3 ps
+     - 54 ps
+     - between 75.6 ps and 82.1 ps
+
+Both budget figures are missed. They were derived from the budgeted 95 ps stage, and the real stage is
+2.6 times slower (R1), so the collapse gap that the sample bench measures at ss_hot is 467 ps, not 190 ps.
+At both corners the counter counts every pulse that a ring stage still passes on. The first cut did not:
+it missed 226.5 ps and 213.5 ps pulses at ss_hot, and 88.4 ps and 83.0 ps pulses at ff_cold, that stage 5
+still passed. The fixes (a four-stage tap buffer at a fan-out near 1.6, the TSPC's clocked device next to
+its output node and a keeper sensed from its own inverter) are recorded in the design notes. The TSPC
+holds either state for 40 ns with its clock stopped high or low at ss_hot, ff_cold and ff_hot.
