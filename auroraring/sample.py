@@ -22,7 +22,7 @@ WINDOW = (30, 100)
 CANDIDATES = 20000
 DELAY_TOLERANCE = 0.5e-12
 SETTLE_PERIOD = 0.4e-9
-FIRST_CHARACTERISE_STOP = 30e-9
+FIRST_CHARACTERISE_STOP = 36e-9
 
 STAGE_ELEMENTS = [stage if stage <= 8 else stage + 1 for stage in range(1, 17)]
 RING_NODES = [f"xdut.xcore.n{element}" for element in range(RING)]

@@ -38,7 +38,9 @@ ain
 + [clk_b rst_n_b count_sync0_b count_sync1_b count_sync2_b count_sync3_b count_sync4_b count_sync5_b count_sync6_b count_sync7_b count_sync8_b]
 + [clk_d rst_n_d count_sync0_d count_sync1_d count_sync2_d count_sync3_d count_sync4_d count_sync5_d count_sync6_d count_sync7_d count_sync8_d]
 + adc_input
-.model adc_input adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=50p fall_delay=50p
+* One threshold for both levels. Between two thresholds the bridge puts out an unknown state, and
+* Icarus takes 0 to x and x to 1 as two rising edges, so a slow clock edge was counted twice.
+.model adc_input adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
 
 * controller in icarus, vector bits most significant first
 alogic

@@ -112,3 +112,14 @@ The first sample run at tt ran its settling run, four characterisation runs and 
 another and hit the 40 minute time-out of the bench in the final runs. The settling run and the first
 characterisation run now run side by side, then the other three characterisation runs, then the two
 final runs, each ngspice run on one thread, and the bench's time-out is 150 minutes.
+
+Controller clocked twice on a slow edge
+---------------------------------------
+
+In a sample run at ss_hot the controller published a sample 10 ns after START without lowering START,
+and in every whole-circuit run START rose one CLK edge earlier than in the Icarus tests. The input bridges
+of the co-simulation had thresholds at 0.45 and 0.55 of VDD, and an analog time point inside that band
+made the bridge put out an unknown state. Icarus takes both 0 to x and x to 1 as rising edges, so the
+sampler advanced twice on one CLK edge and compared a value with itself. The bridges now have one
+threshold at half VDD, and START rises on the same edge as in the Icarus tests (17.9 ns at tt, from a
+20 ns whole-circuit run).

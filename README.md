@@ -26,7 +26,27 @@ All figures come from the schematic (none from an extracted layout or the model)
 that made it, with its corner and mismatch sample. A figure that misses its limit is listed in
 signoff/pending with its reason.
 
-RESULTS_TABLE
+| Figure | Limit | Result | Source | Run |
+|---|---|---|---|---|
+| COUNT minus ring cycles, tt, two configurations per sample | 0 | SAMPLE_ERROR | schematic | `signoff run signoff/auroraring.toml` (CI), sample bench, tt, mismatch samples 1 and 2 |
+| Shorter and longer race, tt | 30 to 100 cycles | SAMPLE_CYCLES | schematic | as above |
+| Overhead, tt | 30 ns or less | SAMPLE_OVERHEAD | schematic | as above |
+| Counter settling, 255 to 256 | 3.2 ns budget at ss_hot | SAMPLE_SETTLE | schematic | sample bench, printed beside the figures |
+| Ring node frequency, all-zero configuration | 500 MHz or more | 390.2 MHz (tt), 223.9 MHz (ss_cold), 238.1 MHz (ss_hot), 613.5 MHz (ff_cold), 585.3 MHz (ff_hot); unmet at tt, ss_cold and ss_hot | schematic | race bench, nominal devices, every corner |
+| Ring node frequency, tuned configuration | 500 MHz or more | 390.2 MHz (tt), 223.9 MHz (ss_cold); unmet as above, on a stand-in configuration | schematic | race bench, as above |
+| Injection skew | 5 ps or less | 3.86 ps worst (ss_cold, sample 15); worst per corner 1.92 ps (tt), 3.86 ps (ss_cold), 3.20 ps (ss_hot), 1.14 ps (ff_cold), 1.09 ps (ff_hot) | schematic | skew bench, 30 mismatch samples at every corner |
+| Supply current while racing, tt | 1 mA or less | 474.6 uA | schematic | current bench, tt, nominal devices |
+| Outputs unknown after reset | 0 | 0 | Icarus | logic bench (reset test) |
+| Stage delay, ss_hot (R1) | 95 ps budget | 243.0 ps rise, 261.8 ps fall; unmet | schematic | `signoff sim signoff/auroraring.toml stage --corner ss_hot` |
+| Shortest tap phase counted (R3) | 146 ps (ss_hot) and 54 ps (ff_cold) budget | 181.7 ps high, 176.1 ps low (ss_hot); 70.7 ps high, 68.3 ps low (ff_cold); unmet, but every pulse that a ring stage passes is counted | schematic | `signoff sim signoff/auroraring.toml pulse --corner ss_hot,ff_cold` |
+| CPU time of one sample run, ss_hot (R12) | 6 min budget | SAMPLE_CPU | schematic | `signoff sim signoff/auroraring.toml sample --corner ss_hot`, mismatch sample 1 |
+
+The model, tuner, layout and controller flow are not built yet, so their rows (model frequency
+agreement, throughput, tuning yield, logic bench, flow) are open. The ring frequency rows are open because
+the steered stage is 2.6 times slower than its budget at ss_hot (see the design review, R1). CI runs the
+sample bench at tt only, because one whole-circuit sample takes over an hour of CPU, so the COUNT,
+race-length and overhead rows at the other corners are open as well. signoff/pending lists each of them
+with its reason.
 
 ## Use
 
