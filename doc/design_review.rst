@@ -135,7 +135,7 @@ gave 277.6 ps and 286.8 ps. Scaling the whole stage, scaling the gates against t
 device at a time (recorded in the design notes) brought the mean to 252 ps at best, and even with the
 gate junctions removed the stage takes 204 ps. An inverter of sg13g2_inv_1 widths at fan-out four takes
 119 ps to 124 ps at ss_hot in the same simulator, so the budget is below a plain FO4 delay in these
-models. The ring therefore runs at 238 MHz at ss_hot and 390 MHz at tt (race bench), and the topology
+models. The ring therefore runs at 237.5 MHz at ss_hot and 389.3 MHz at tt (race bench in CI), and the topology
 does not hold at the slow corners. The ring frequency rows stay open with these figures.
 
 R3, shortest tap phase counted
@@ -173,3 +173,21 @@ it missed 226.5 ps and 213.5 ps pulses at ss_hot, and 88.4 ps and 83.0 ps pulses
 still passed. The fixes (a four-stage tap buffer at a fan-out near 1.6, the TSPC's clocked device next to
 its output node and a keeper sensed from its own inverter) are recorded in the design notes. The TSPC
 holds either state for 40 ns with its clock stopped high or low at ss_hot, ff_cold and ff_hot.
+
+R12, CPU time of a whole-circuit sample
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/auroraring.toml sample --corner ss_hot`` (schematic, mismatch sample 2). Every
+whole-circuit run simulates about 2,000 PSP103 devices, and each device evaluation costs about 17 us, so
+a revolution of the ring with its two racing edges costs about a minute of CPU at any corner. At ss_hot
+the characterisation runs and the 255-to-256 settling run took about 6 minutes of wall time side by
+side, and the final run aimed at 60 cycles (predicted 60.0 cycles, a 4.19 ns revolution) had used 42.2
+minutes of CPU when it was stopped, unfinished, to free the machine for CI. The 6 minute budget is missed
+by more than a factor of seven on that one run. The short final run of the same sample ended early
+because of the double-clocked controller described in the design notes, and the run was not repeated.
+
+CI_TT_CPU
+
+Because of this cost, CI runs the sample bench at tt only (two mismatch samples, in parallel), and the
+COUNT, race-length and overhead rows at the other corners stay open in signoff/pending. The whole CI run
+takes CI_MINUTES minutes on 8 cores, against its 30 minute aim.

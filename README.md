@@ -22,21 +22,22 @@ controller has its sampler in manual mode only (the tuner comes later).
 
 ## Results
 
-All figures come from the schematic (none from an extracted layout or the model). Each names the command
-that made it, with its corner and mismatch sample. A figure that misses its limit is listed in
+All figures come from the schematic (none from an extracted layout or the model). Each names the run
+that made it, with its corner and mismatch sample. CI stands for `signoff run signoff/auroraring.toml` as
+`.ci/run` calls it, on a clean clone. A figure that misses its limit is listed in
 signoff/pending with its reason.
 
 | Figure | Limit | Result | Source | Run |
 |---|---|---|---|---|
-| COUNT minus ring cycles, tt, two configurations per sample | 0 | SAMPLE_ERROR | schematic | `signoff run signoff/auroraring.toml` (CI), sample bench, tt, mismatch samples 1 and 2 |
+| COUNT minus ring cycles, tt, two configurations per sample | 0 | SAMPLE_ERROR | schematic | CI, sample bench, tt, mismatch samples 1 and 2 |
 | Shorter and longer race, tt | 30 to 100 cycles | SAMPLE_CYCLES | schematic | as above |
 | Overhead, tt | 30 ns or less | SAMPLE_OVERHEAD | schematic | as above |
 | Counter settling, 255 to 256 | 3.2 ns budget at ss_hot | SAMPLE_SETTLE | schematic | sample bench, printed beside the figures |
-| Ring node frequency, all-zero configuration | 500 MHz or more | 390.2 MHz (tt), 223.9 MHz (ss_cold), 238.1 MHz (ss_hot), 613.5 MHz (ff_cold), 585.3 MHz (ff_hot); unmet at tt, ss_cold and ss_hot | schematic | race bench, nominal devices, every corner |
-| Ring node frequency, tuned configuration | 500 MHz or more | 390.2 MHz (tt), 223.9 MHz (ss_cold); unmet as above, on a stand-in configuration | schematic | race bench, as above |
-| Injection skew | 5 ps or less | 3.86 ps worst (ss_cold, sample 15); worst per corner 1.92 ps (tt), 3.86 ps (ss_cold), 3.20 ps (ss_hot), 1.14 ps (ff_cold), 1.09 ps (ff_hot) | schematic | skew bench, 30 mismatch samples at every corner |
-| Supply current while racing, tt | 1 mA or less | 474.6 uA | schematic | current bench, tt, nominal devices |
-| Outputs unknown after reset | 0 | 0 | Icarus | logic bench (reset test) |
+| Ring node frequency, all-zero configuration | 500 MHz or more | 389.3 MHz (tt), 223.4 MHz (ss_cold), 237.5 MHz (ss_hot), 611.9 MHz (ff_cold), 584.0 MHz (ff_hot); unmet at tt, ss_cold and ss_hot | schematic | CI, race bench, nominal devices, every corner |
+| Ring node frequency, tuned configuration | 500 MHz or more | 389.3 MHz (tt), 223.4 MHz (ss_cold); unmet as above, on a stand-in configuration | schematic | CI, race bench, as above |
+| Injection skew | 5 ps or less | 3.87 ps worst (ss_cold, sample 15); worst per corner 1.92 ps (tt), 3.87 ps (ss_cold), 3.20 ps (ss_hot), 1.14 ps (ff_cold), 1.09 ps (ff_hot) | schematic | CI, skew bench, 30 mismatch samples (seeds 1 to 30) at every corner |
+| Supply current while racing, tt | 1 mA or less | 502.7 uA | schematic | CI, current bench, tt, nominal devices |
+| Outputs unknown after reset | 0 | 0 | Icarus | CI, logic bench (reset test) |
 | Stage delay, ss_hot (R1) | 95 ps budget | 243.0 ps rise, 261.8 ps fall; unmet | schematic | `signoff sim signoff/auroraring.toml stage --corner ss_hot` |
 | Shortest tap phase counted (R3) | 146 ps (ss_hot) and 54 ps (ff_cold) budget | 181.7 ps high, 176.1 ps low (ss_hot); 70.7 ps high, 68.3 ps low (ff_cold); unmet, but every pulse that a ring stage passes is counted | schematic | `signoff sim signoff/auroraring.toml pulse --corner ss_hot,ff_cold` |
 | CPU time of one sample run, ss_hot (R12) | 6 min budget | SAMPLE_CPU | schematic | `signoff sim signoff/auroraring.toml sample --corner ss_hot`, mismatch sample 1 |
