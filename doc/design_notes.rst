@@ -123,3 +123,18 @@ made the bridge put out an unknown state. Icarus takes both 0 to x and x to 1 as
 sampler advanced twice on one CLK edge and compared a value with itself. The bridges now have one
 threshold at half VDD, and START rises on the same edge as in the Icarus tests (17.9 ns at tt, from a
 20 ns whole-circuit run).
+
+Element delays of the final runs off the prediction
+---------------------------------------------------
+
+In the CI run at tt the sample bench stopped on its same-draws check. The element delays measured in the
+final runs differed from those of the four characterisation runs by 3.34 ps and 2.14 ps on the short races
+of samples 1 and 2, and by 1.29 ps on the long race of sample 2, against the 0.5 ps allowed. The races also
+ran longer or shorter than predicted (37 and 46 cycles for 35 predicted, 51 for 60). The characterisation
+runs put every stage on the same inverter, so each stage drives a next stage whose selected inverter has
+the same index, while a final configuration mixes them. A likely cause is that the delay of an element
+depends on the mismatch of the inverter selected in the next stage, which the prediction leaves out. This
+has not been confirmed by a run. With the check lifted, the bench's own measurement read from the same
+waveforms gives COUNT equal to the ring cycles in all three races (37, 46 and 51), one narrowing high
+phase and one narrowing low phase in sample 2, and an overhead of at most 25.5 ns measured and 26.8 ns
+built from the settling time, one CLK period and the capture-to-START delay (20.26 ns).

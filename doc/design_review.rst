@@ -53,7 +53,8 @@ finding in this project. Results of the recorded runs follow the table.
      - Every run of the sample bench uses the one whole-circuit netlist and changes only the
        configuration and the stop time. The bench fails when the element delays of a final run differ
        from those it predicted from by more than 0.5 ps.
-     - Rows count_cases_shortest and count_cases_longest.
+     - Rows count_cases_shortest and count_cases_longest. In CI at tt the check failed: the final
+       runs differed from the prediction by 1.3 ps to 3.3 ps (design notes), so the COUNT rows are open.
    * - R7
      - After a reset in mid-race the counter keeps its value, and the first race reports a false timeout.
      - minor
@@ -92,7 +93,10 @@ finding in this project. Results of the recorded runs follow the table.
      - The sample bench picks the two configurations with opposite signs of Delta and fails unless the
        tap waveforms show one narrowing high phase and one narrowing low phase. The pulse bench sweeps
        both polarities.
-     - Rows count_exact_typical and count_exact, bench ``pulse``.
+     - Rows count_exact_typical and count_exact, bench ``pulse``. In CI at tt each sample chose one
+       configuration of each sign (sample 1: -27.1 ps and +16.1 ps, sample 2: +28.5 ps and -15.9 ps),
+       and sample 2 showed one narrowing high phase and one narrowing low phase, both counted exactly.
+       The row is still open because the bench stops on its R6 check.
    * - S2
      - Races aimed near 35 and 60 cycles never ripple from 255 to 256 and end at a random CLK phase, so
        the measured overhead leaves out the worst settling and the worst wait.
@@ -100,7 +104,8 @@ finding in this project. Results of the recorded runs follow the table.
      - The sample bench builds the overhead from the 255-to-256 settling time of the counter, measured
        at the same corner, one full CLK period, and the measured delay from the capturing CLK edge to the
        next START, and reports the larger of that and the overhead measured on the race.
-     - Row overhead.
+     - Row overhead. In CI at tt the built figure was 26.8 ns (1.51 ns settling, 5 ns, 20.26 ns) against
+       at most 25.5 ns measured on the races.
 
 Findings S1 and S2 come from a second reading of the plan and the specification.
 
@@ -186,8 +191,9 @@ minutes of CPU when it was stopped, unfinished, to free the machine for CI. The 
 by more than a factor of seven on that one run. The short final run of the same sample ended early
 because of the double-clocked controller described in the design notes, and the run was not repeated.
 
-CI_TT_CPU
+At tt in CI each final run took about 40 minutes of CPU (both final runs of a sample run side by side),
+and a whole sample, settling and characterisation included, took about 75 minutes of wall time.
 
 Because of this cost, CI runs the sample bench at tt only (two mismatch samples, in parallel), and the
 COUNT, race-length and overhead rows at the other corners stay open in signoff/pending. The whole CI run
-takes CI_MINUTES minutes on 8 cores, against its 30 minute aim.
+takes more than 80 minutes on 8 cores, against its 30 minute aim.

@@ -29,10 +29,10 @@ signoff/pending with its reason.
 
 | Figure | Limit | Result | Source | Run |
 |---|---|---|---|---|
-| COUNT minus ring cycles, tt, two configurations per sample | 0 | SAMPLE_ERROR | schematic | CI, sample bench, tt, mismatch samples 1 and 2 |
-| Shorter and longer race, tt | 30 to 100 cycles | SAMPLE_CYCLES | schematic | as above |
-| Overhead, tt | 30 ns or less | SAMPLE_OVERHEAD | schematic | as above |
-| Counter settling, 255 to 256 | 3.2 ns budget at ss_hot | SAMPLE_SETTLE | schematic | sample bench, printed beside the figures |
+| COUNT minus ring cycles, tt, two configurations per sample | 0 | no figure: the bench stops on its same-draws check (element delays 1.3 ps to 3.3 ps off the prediction, 0.5 ps allowed); read from the same waveforms with the check lifted, 0 in the three races that finished (37, 46 and 51 cycles) | schematic | CI, sample bench, tt, mismatch samples 1 and 2 |
+| Shorter and longer race, tt | 30 to 100 cycles | 37 and 46 (sample 1 short, sample 2 short), 51 (sample 2 long), read as above | schematic | as above |
+| Overhead, tt | 30 ns or less | 25.5 ns measured, 26.8 ns built from settling, one CLK period and capture to START, read as above | schematic | as above |
+| Counter settling, 255 to 256 | 3.2 ns budget at ss_hot | 1.51 ns (tt, sample 1), 2.42 ns (ss_hot, sample 2) | schematic | sample bench, printed beside the figures (tt in CI, ss_hot by `signoff sim signoff/auroraring.toml sample --corner ss_hot`) |
 | Ring node frequency, all-zero configuration | 500 MHz or more | 389.3 MHz (tt), 223.4 MHz (ss_cold), 237.5 MHz (ss_hot), 611.9 MHz (ff_cold), 584.0 MHz (ff_hot); unmet at tt, ss_cold and ss_hot | schematic | CI, race bench, nominal devices, every corner |
 | Ring node frequency, tuned configuration | 500 MHz or more | 389.3 MHz (tt), 223.4 MHz (ss_cold); unmet as above, on a stand-in configuration | schematic | CI, race bench, as above |
 | Injection skew | 5 ps or less | 3.87 ps worst (ss_cold, sample 15); worst per corner 1.92 ps (tt), 3.87 ps (ss_cold), 3.20 ps (ss_hot), 1.14 ps (ff_cold), 1.09 ps (ff_hot) | schematic | CI, skew bench, 30 mismatch samples (seeds 1 to 30) at every corner |
@@ -40,9 +40,10 @@ signoff/pending with its reason.
 | Outputs unknown after reset | 0 | 0 | Icarus | CI, logic bench (reset test) |
 | Stage delay, ss_hot (R1) | 95 ps budget | 243.0 ps rise, 261.8 ps fall; unmet | schematic | `signoff sim signoff/auroraring.toml stage --corner ss_hot` |
 | Shortest tap phase counted (R3) | 146 ps (ss_hot) and 54 ps (ff_cold) budget | 181.7 ps high, 176.1 ps low (ss_hot); 70.7 ps high, 68.3 ps low (ff_cold); unmet, but every pulse that a ring stage passes is counted | schematic | `signoff sim signoff/auroraring.toml pulse --corner ss_hot,ff_cold` |
-| CPU time of one sample run, ss_hot (R12) | 6 min budget | SAMPLE_CPU | schematic | `signoff sim signoff/auroraring.toml sample --corner ss_hot`, mismatch sample 1 |
+| CPU time of one sample run, ss_hot (R12) | 6 min budget | over 42 min for the 60-cycle final run alone (stopped unfinished); unmet | schematic | `signoff sim signoff/auroraring.toml sample --corner ss_hot`, mismatch sample 1 |
 
-The model, tuner, layout and controller flow are not built yet, so their rows (model frequency
+COUNT is not yet signed off at tt: the sample bench's same-draws check fails, so the row
+count_exact_typical is open (see the design notes). The model, tuner, layout and controller flow are not built yet, so their rows (model frequency
 agreement, throughput, tuning yield, logic bench, flow) are open. The ring frequency rows are open because
 the steered stage is 2.6 times slower than its budget at ss_hot (see the design review, R1). CI runs the
 sample bench at tt only, because one whole-circuit sample takes over an hour of CPU, so the COUNT,
