@@ -196,4 +196,4 @@ and a whole sample, settling and characterisation included, took about 75 minute
 
 Because of this cost, CI runs the sample bench at tt only (two mismatch samples, in parallel), and the
 COUNT, race-length and overhead rows at the other corners stay open in signoff/pending. The whole CI run
-takes more than 80 minutes on 8 cores, against its 30 minute aim.
+took 65 minutes on 8 cores, against its 30 minute aim.
