@@ -263,11 +263,11 @@ def characterise_one(setting, choice, stop):
     return start, fall, rise
 
 
-def characterise(setting, first=None):
+def characterise(setting, first):
     """Fall and rise delays of every element with every stage on inverter k, k = 0 to 3.
 
-    The first run sets the stop time of the other three, which then run side by side."""
-    start, fall0, rise0 = first or characterise_one(setting, 0, FIRST_CHARACTERISE_STOP)
+    The run on inverter 0 sets the stop time of the other three, which then run side by side."""
+    start, fall0, rise0 = first
     revolution = np.sum(fall0 + rise0) / 2
     stop = start + 5 * revolution
     others = in_parallel(*[(characterise_one, (setting, choice, stop)) for choice in (1, 2, 3)])
