@@ -1,7 +1,7 @@
 """Sample bench: COUNT against the ring cycles read from the tap waveform, on the whole circuit.
 
-Every whole-circuit run uses one netlist and changes only the configuration in the register stimulus and the
-stop time, so each run sees the same mismatch draws (design review R6)."""
+Every whole-circuit run of a sample uses one deck text and changes only the stop time and the register writes,
+so every run sees the same mismatch draws. The bench compares the deck texts to confirm it."""
 
 import os
 import re
@@ -16,18 +16,37 @@ from . import waveform
 from .waveform import RING, MeasureError
 
 CLK_PERIOD = 5e-9
+CLK_FIRST_RISE = 2.5e-9
 RESET_RELEASE = 1e-9
-TARGETS = (35, 60)
+AIM = 40
+RE_AIM = (33, 60)
 WINDOW = (30, 100)
 CANDIDATES = 20000
-DELAY_TOLERANCE = 0.5e-12
 SETTLE_PERIOD = 0.4e-9
-FIRST_CHARACTERISE_STOP = 36e-9
+CHARACTERISE_REVOLUTIONS = 3
+CHECK_REVOLUTIONS = 3
+XTRTOL = 7
+MAX_STEP = 50e-12
+RING_FLOOR = 200e6
+
+# The shrinking phase loses more than Delta a revolution in its last revolutions, so a race ends about where
+# the linear prediction puts the phase at four element delays, not at the two of the collapse gap itself
+# (first-cut races at tt: 35 and 34 cycles against 46 predicted from two element delays).
+AIM_GAP_ELEMENTS = 4
+
+# Revolution periods used only to lay out the register writes of the characterisation and check runs.
+# They sit above the ring's measured periods, and a run that ends up with too few revolutions fails.
+REVOLUTION_ESTIMATE = {"tt": 2.4e-9, "ss_cold": 4.0e-9, "ss_hot": 4.0e-9, "ff_cold": 1.6e-9, "ff_hot": 1.7e-9}
+REVOLUTION_DEFAULT = 4.5e-9
 
 STAGE_ELEMENTS = [stage if stage <= 8 else stage + 1 for stage in range(1, 17)]
 RING_NODES = [f"xdut.xcore.n{element}" for element in range(RING)]
 COUNTER_NODES = [f"xdut.q{bit}" for bit in range(9)]
 MONITOR_NODES = [f"count{bit}" for bit in range(9)] + ["random_valid", "clk", "xdut.start", "xdut.cnt_rst_n"]
+SAVES = RING_NODES + COUNTER_NODES + MONITOR_NODES
+
+ADDRESS_CONTROL, ADDRESS_CFG_IN = 0, 1
+ENABLE, MANUAL = 0b01, 0b10
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error|"
                     r"no such vector|unable to open|cannot open|could not find", re.I | re.M)
@@ -54,86 +73,200 @@ class Setting:
         for path in (self.header, self.netlist, self.kit_cells, self.cosim):
             if not path.is_file():
                 raise BenchError(f"missing file {path}")
+        self.revolution_estimate = REVOLUTION_ESTIMATE.get(self.corner, REVOLUTION_DEFAULT)
         self.cpu_seconds = []
+        self.reference_deck = None
 
 
 # decks
 
-def flattened(path, setting):
+def flattened(path):
     """A project SPICE file with its own .include lines read in, and the co-simulation pointed at a local link."""
     lines = []
     for line in path.read_text().splitlines():
         match = re.match(r"""\s*\.include\s+['"]?([^'"\s]+)""", line, re.I)
         if match and not match[1].startswith("/"):
-            lines += flattened(path.parent / match[1], setting).splitlines()
+            lines += flattened(path.parent / match[1]).splitlines()
         else:
             lines.append(line)
     text = "\n".join(lines)
     return re.sub(r'sim_args\s*=\s*\[\s*"[^"]*"', 'sim_args=["./cosim.vvp"', text)
 
 
-def register_stimulus(config):
-    """d_source lines: write CFG_IN, then ENABLE and MANUAL, on the first two CLK edges after reset."""
+def clock_edge(index):
+    return CLK_FIRST_RISE + index * CLK_PERIOD
+
+
+def register_stimulus(writes):
+    """d_source rows for register writes, each (CLK edge index, address, data), one write an edge.
+
+    Each write is set up 1 ns before its edge and released 1.5 ns after it."""
     def state(we, address, data):
         bits = [we, address & 1, address >> 1 & 1] + [data >> bit & 1 for bit in range(32)]
         return " ".join(f"{bit}s" for bit in bits)
 
-    rows = [(0, state(0, 0, 0)),
-            (0.3 * CLK_PERIOD, state(1, 1, config)),
-            (1.1 * CLK_PERIOD, state(1, 0, 0b11)),
-            (2.1 * CLK_PERIOD, state(0, 0, 0))]
+    rows = [(0.0, state(0, 0, 0))]
+    edges = [edge for edge, _, _ in writes]
+    if edges != sorted(set(edges)) or (edges and edges[0] < 0):
+        raise BenchError(f"register writes need rising, distinct CLK edges, not {edges}")
+    for position, (edge, address, data) in enumerate(writes):
+        rows.append((clock_edge(edge) - 1e-9, state(1, address, data)))
+        if position + 1 == len(writes) or writes[position + 1][0] != edge + 1:
+            rows.append((clock_edge(edge) + 1.5e-9, state(0, 0, 0)))
     return "\n".join(f"{time:.4e} {value}" for time, value in rows) + "\n"
 
 
-def whole_deck(setting, name, stop, saves, until_restart=False):
-    register_nodes = " ".join(["reg_we", "reg_addr0", "reg_addr1"] + [f"reg_wdata{bit}" for bit in range(32)])
-    ports = " ".join(["clk", "rst_n", register_nodes] + [f"count{bit}" for bit in range(9)] + ["random_valid", "alert", "vdd", "0"])
-    return f"""* sample {name} at {setting.corner}
-.include {setting.header}
-.include {setting.netlist}
-.include {setting.kit_cells}
-.include top.spice
+def race_writes(configs, race_edges):
+    """Register writes for races one after another: CFG_IN, then ENABLE, then ENABLE low after race_edges.
 
-* supplies and drivers
-vdd vdd 0 {{vdd}}
-vdrive drive 0 {{vdd}}
-vclk clk_source 0 pulse(0 {{vdd}} {CLK_PERIOD / 2:.4e} 50p 50p {CLK_PERIOD / 2 - 50e-12:.4e} {CLK_PERIOD:.4e})
-xclk clk clk_source drive 0 sg13g2_buf_4
-vreset reset_source 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 50e-12:.4e} {{vdd}})
-xreset rst_n reset_source drive 0 sg13g2_buf_1
-
-* register writes
-aregisters [{register_nodes}] registers
-.model registers d_source(input_file="{name}.registers")
-
-xdut {ports} auroraring
-{RESTART_FLAG if until_restart else ""}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save {" ".join(f"v({node})" for node in saves + (["published"] if until_restart else []))}
-{f"stop when v(published) > 0.5 when v(xdut.start) > {0.9 * setting.vdd:.3f}" if until_restart else ""}
-tran 10p {stop:.4e} 0 50p
-wrdata {name}.txt {" ".join(f"v({node})" for node in saves)}
-.endc
-.end
-"""
+    START rises two edges after ENABLE is written, and CFG_IN is written while ENABLE is low, so the
+    controller loads each configuration while START is low. Returns the writes and the edge on which START
+    falls after the last race."""
+    writes, edge = [], 0
+    for config in configs:
+        writes.append((edge, ADDRESS_CFG_IN, config))
+        writes.append((edge + 1, ADDRESS_CONTROL, ENABLE | MANUAL))
+        edge += 2 + race_edges
+        writes.append((edge, ADDRESS_CONTROL, MANUAL))
+        edge += 1
+    return writes, edge
 
 
-# the race is the costly part of a run, so a final run ends as START rises again after the first RANDOM_VALID
+def single_race_writes(config):
+    return [(0, ADDRESS_CFG_IN, config), (1, ADDRESS_CONTROL, ENABLE | MANUAL)]
+
+
+# set by the first RANDOM_VALID pulse, so a final run ends as START rises again after its sample
 RESTART_FLAG = """
-* set by the first RANDOM_VALID pulse
 bpublished 0 published i=1m*u(v(random_valid)-{vdd}/2)
 cpublished published 0 1p
 rpublished published 0 1g
 """
 
 
+def whole_deck(setting, stop):
+    """The one deck text of every whole-circuit run of a sample. Only the stop time differs between runs."""
+    register_nodes = " ".join(["reg_we", "reg_addr0", "reg_addr1"] + [f"reg_wdata{bit}" for bit in range(32)])
+    ports = " ".join(["clk", "rst_n", register_nodes] + [f"count{bit}" for bit in range(9)] + ["random_valid", "alert", "vdd", "0"])
+    half = CLK_PERIOD / 2
+    return f"""* sample bench, whole circuit, {setting.corner}
+.include {setting.header}
+.include {setting.netlist}
+.include {setting.kit_cells}
+.include {setting.folder / "top.spice"}
+
+* supplies and drivers
+vdd vdd 0 {{vdd}}
+vdrive drive 0 {{vdd}}
+vclk clk_source 0 pulse(0 {{vdd}} {CLK_FIRST_RISE - 25e-12:.4e} 50p 50p {half - 50e-12:.4e} {CLK_PERIOD:.4e})
+xclk clk clk_source drive 0 sg13g2_buf_4
+vreset reset_source 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 50e-12:.4e} {{vdd}})
+xreset rst_n reset_source drive 0 sg13g2_buf_1
+
+* register writes
+aregisters [{register_nodes}] registers
+.model registers d_source(input_file="race.registers")
+
+xdut {ports} auroraring
+{RESTART_FLAG}
+.control
+set num_threads=1
+set xtrtol={XTRTOL}
+set wr_singlescale
+set wr_vecnames
+save {" ".join(f"v({node})" for node in SAVES + ["published"])}
+stop when v(published) > 0.5 when v(xdut.start) > {0.9 * setting.vdd:.3f}
+tran 10p {stop:.4e} 0 {MAX_STEP * 1e12:.0f}p
+wrdata race.txt {" ".join(f"v({node})" for node in SAVES)}
+.endc
+.end
+"""
+
+
+def masked(deck):
+    """A deck's text with its stop time masked, which must be the same for every run of a sample."""
+    text, found = re.subn(r"(?m)^tran 10p \S+ ", "tran 10p STOP ", deck)
+    if found != 1:
+        raise BenchError(f"a deck holds {found} transient lines, not one")
+    return text
+
+
+def same_draws(reference, deck, name):
+    """Fails unless a run's deck is the sample's reference deck but for the stop time."""
+    if masked(deck) != masked(reference):
+        raise BenchError(f"the deck of run {name} differs from the sample's first deck beyond the stop time, "
+                         f"so its mismatch draws may differ")
+
+
+def simulate(setting, name, stop, writes):
+    """One whole-circuit run in its own folder, with the sample's one deck text."""
+    folder = setting.folder / name
+    folder.mkdir(exist_ok=True)
+    deck = whole_deck(setting, stop)
+    if setting.reference_deck is None:
+        setting.reference_deck = deck
+    same_draws(setting.reference_deck, deck, name)
+    (folder / "race.sp").write_text(deck)
+    (folder / "race.registers").write_text(register_stimulus(writes))
+    link = folder / "cosim.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(setting.cosim)
+    return run_ngspice(setting, name, folder, "race")
+
+
+def run_ngspice(setting, name, folder, stem):
+    with open(folder / f"{stem}.log", "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", f"{stem}.sp"], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    setting.cpu_seconds.append((name, cpu))
+    print(f"# cpu {name} {cpu:.1f} s", flush=True)
+    log = (folder / f"{stem}.log").read_text(errors="replace")
+    found = ERRORS.search(log)
+    if process.returncode != 0 or found:
+        raise BenchError(f"ngspice run {name} failed ({found[0].strip() if found else f'exit code {process.returncode}'}); "
+                         f"see {folder / stem}.log")
+    return read_table(folder / f"{stem}.txt")
+
+
+def in_parallel(*calls):
+    """Runs each (function, arguments) in its own thread; every ngspice run stays single-threaded."""
+    with ThreadPoolExecutor(max_workers=len(calls)) as pool:
+        futures = [pool.submit(function, *arguments) for function, arguments in calls]
+        return [future.result() for future in futures]
+
+
+def read_table(path):
+    if not path.is_file():
+        raise BenchError(f"ngspice wrote no {path.name}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise BenchError(f"{path.name} holds no waveform")
+    names = lines[0].split()
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path.name} is garbled: {error}") from None
+    if data.shape[1] != len(names):
+        raise BenchError(f"{path.name} has {data.shape[1]} columns for {len(names)} names")
+    table = {name.lower(): data[:, column] for column, name in enumerate(names)}
+    table["time"] = data[:, 0]
+    return table
+
+
+def column(table, node):
+    key = f"v({node})".lower()
+    if key not in table:
+        raise BenchError(f"no waveform of {node}")
+    return table[key]
+
+
 def settle_deck(setting):
     """The counter alone, stepped to 256 by a tap-like clock, to time the 255-to-256 ripple."""
     bits = " ".join(f"q{bit}" for bit in range(9))
-    # D input of the first synchronizer flop, 1.55 fF in the kit's typical Liberty, as a capacitor to halve the run
+    # D input of the first synchronizer flop, 1.55 fF in the kit's typical Liberty
     loads = "\n".join(f"xload{bit} q{bit} 0 cparasitic c=1.6f" for bit in range(9))
     return f"""* counter settling at {setting.corner}
 .include {setting.header}
@@ -162,80 +295,11 @@ wrdata settle.txt v(tap) {" ".join(f"v(q{bit})" for bit in range(9))}
 """
 
 
-def simulate(setting, name, deck, files=None):
-    folder = setting.folder
-    (folder / f"{name}.sp").write_text(deck)
-    for file_name, text in (files or {}).items():
-        (folder / file_name).write_text(text)
-    with open(folder / f"{name}.log", "w") as log_file:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    setting.cpu_seconds.append((name, usage.ru_utime + usage.ru_stime))
-    log = (folder / f"{name}.log").read_text(errors="replace")
-    if process.returncode != 0 or ERRORS.search(log):
-        found = ERRORS.search(log)
-        raise BenchError(f"ngspice run {name} failed ({found[0].strip() if found else f'exit code {process.returncode}'}); see {folder / name}.log")
-    return read_table(folder / f"{name}.txt")
-
-
-def in_parallel(*calls):
-    """Runs each (function, arguments) in its own thread; every ngspice run stays single-threaded."""
-    with ThreadPoolExecutor(max_workers=len(calls)) as pool:
-        futures = [pool.submit(function, *arguments) for function, arguments in calls]
-        return [future.result() for future in futures]
-
-
-def read_table(path):
-    if not path.is_file():
-        raise BenchError(f"ngspice wrote no {path.name}")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise BenchError(f"{path.name} holds no waveform")
-    names = lines[0].split()
-    data = np.loadtxt(lines[1:], ndmin=2)
-    if data.shape[1] != len(names):
-        raise BenchError(f"{path.name} has {data.shape[1]} columns for {len(names)} names")
-    table = {name.lower(): data[:, column] for column, name in enumerate(names)}
-    table["time"] = data[:, 0]
-    return table
-
-
-def column(table, node):
-    key = f"v({node})".lower()
-    if key not in table:
-        raise BenchError(f"no waveform of {node}")
-    return table[key]
-
-
-# measurements
-
-def start_edges(table, vdd):
-    time, start = table["time"], column(table, "xdut.start")
-    rises = waveform.crossings(time, start, vdd / 2, +1)
-    falls = waveform.crossings(time, start, vdd / 2, -1)
-    if not len(rises):
-        raise BenchError("START never rose")
-    return rises, falls
-
-
-def published_count(table, vdd, after):
-    """COUNT at the first RANDOM_VALID pulse after a time, read in the middle of the pulse."""
-    time = table["time"]
-    valid = column(table, "random_valid")
-    rises = waveform.crossings(time, valid, vdd / 2, +1)
-    falls = waveform.crossings(time, valid, vdd / 2, -1)
-    rises = rises[rises > after]
-    if not len(rises):
-        return None
-    end = falls[falls > rises[0]]
-    middle = (rises[0] + end[0]) / 2 if len(end) else rises[0] + CLK_PERIOD / 2
-    bits = [np.interp(middle, time, column(table, f"count{bit}")) > vdd / 2 for bit in range(9)]
-    return sum(int(bit) << position for position, bit in enumerate(bits)), rises[0]
-
-
 def settle_time(setting):
-    table = simulate(setting, "settle", settle_deck(setting))
+    folder = setting.folder / "settle"
+    folder.mkdir(exist_ok=True)
+    (folder / "settle.sp").write_text(settle_deck(setting))
+    table = run_ngspice(setting, "settle", folder, "settle")
     time, vdd = table["time"], setting.vdd
     rises = waveform.crossings(time, column(table, "tap"), vdd / 2, +1)
     if len(rises) != 256:
@@ -251,34 +315,65 @@ def settle_time(setting):
     return settled[0] - last_edge
 
 
-def characterise_one(setting, choice, stop):
-    config = int(f"{choice:02b}" * 16, 2)
-    table = run_race(setting, f"inverter{choice}", config, stop, RING_NODES + ["xdut.start"])
-    start = start_edges(table, setting.vdd)[0][0]
-    nodes = [column(table, node) for node in RING_NODES]
-    try:
-        fall, rise = waveform.element_delays(table["time"], nodes, setting.vdd, start, revolutions=3)
-    except MeasureError as error:
-        raise BenchError(f"element delays on inverter {choice}: {error}") from None
-    return start, fall, rise
+# measurements
+
+def start_edges(table, vdd):
+    time, start = table["time"], column(table, "xdut.start")
+    rises = waveform.crossings(time, start, vdd / 2, +1)
+    falls = waveform.crossings(time, start, vdd / 2, -1)
+    if not len(rises):
+        raise BenchError("START never rose")
+    return rises, falls
 
 
-def characterise(setting, first):
-    """Fall and rise delays of every element with every stage on inverter k, k = 0 to 3.
+def race_spans(table, vdd, races):
+    """(START rise, START fall) of each race of a run, in order."""
+    rises, falls = start_edges(table, vdd)
+    spans = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later):
+            spans.append((rise, later[0]))
+    if len(spans) < races:
+        raise BenchError(f"{len(spans)} complete races in a run that writes {races}")
+    return spans[:races]
 
-    The run on inverter 0 sets the stop time of the other three, which then run side by side."""
-    start, fall0, rise0 = first
-    revolution = np.sum(fall0 + rise0) / 2
-    stop = start + 5 * revolution
-    others = in_parallel(*[(characterise_one, (setting, choice, stop)) for choice in (1, 2, 3)])
-    fall = np.array([fall0] + [item[1] for item in others])
-    rise = np.array([rise0] + [item[2] for item in others])
-    return fall, rise, float(np.mean(np.sum(fall + rise, axis=1) / 2))
+
+def published_count(time, bits, valid, vdd, after):
+    """COUNT at the first RANDOM_VALID pulse after a time, read in the middle of the pulse.
+
+    bits holds the waveforms of COUNT[0] to COUNT[8], least significant first. Returns (count, time of the
+    pulse), or None when no pulse follows."""
+    if len(bits) != 9:
+        raise MeasureError(f"COUNT has 9 bits, {len(bits)} were given")
+    rises = waveform.crossings(time, valid, vdd / 2, +1)
+    falls = waveform.crossings(time, valid, vdd / 2, -1)
+    rises = rises[rises > after]
+    if not len(rises):
+        return None
+    end = falls[falls > rises[0]]
+    middle = (rises[0] + end[0]) / 2 if len(end) else rises[0] + CLK_PERIOD / 2
+    levels = [np.interp(middle, time, bit) > vdd / 2 for bit in bits]
+    return sum(int(level) << position for position, level in enumerate(levels)), rises[0]
 
 
-def run_race(setting, name, config, stop, saves, until_restart=False):
-    deck = whole_deck(setting, name, stop, saves, until_restart)
-    return simulate(setting, name, deck, {f"{name}.registers": register_stimulus(config)})
+def count_error(races):
+    """The worst |COUNT - ring cycles| over the races, each a dict with count and cycles."""
+    if not races:
+        raise MeasureError("no race to judge")
+    for race in races:
+        if race.get("count") is None:
+            raise MeasureError(f"race {race.get('name', '?')} published no COUNT")
+    return max(abs(race["count"] - race["cycles"]) for race in races)
+
+
+def element_sigma(fall, rise):
+    """sigma(t_f - t_r) of the stage inverters, pooled within each stage over its four inverters.
+
+    Pooling within a stage leaves out what the stage's place in the ring adds to every inverter alike
+    (the tap, the dummy and the NAND loads)."""
+    difference = (fall - rise)[:, STAGE_ELEMENTS]
+    return float(np.sqrt(np.mean(np.var(difference, axis=0, ddof=1))))
 
 
 def stage_choices(config):
@@ -309,114 +404,215 @@ def predict(fall, rise, choices, collapse_gap):
     return delta, cycles
 
 
-def choose(setting, fall, rise):
-    """Two configurations aimed near 35 and 60 cycles, with opposite signs of Delta."""
+def candidates(setting, fall, rise, collapse_gap):
+    """Random configurations with their predicted Delta and cycles, a fixed draw for each mismatch sample."""
     generator = np.random.default_rng(1000 + setting.seed)
-    collapse_gap = 2 * float(np.mean((fall + rise) / 2))
     configs = generator.integers(0, 2**32, CANDIDATES, dtype=np.uint64)
-    found = {+1: [], -1: []}
+    found = []
     for config in map(int, configs):
         delta, cycles = predict(fall, rise, stage_choices(config), collapse_gap)
-        if WINDOW[0] + 3 <= cycles <= WINDOW[1] - 10:
-            found[1 if delta > 0 else -1].append((cycles, config, delta))
-    best = None
-    for short_sign in (+1, -1):
-        if not found[short_sign] or not found[-short_sign]:
-            continue
-        short = min(found[short_sign], key=lambda item: abs(item[0] - TARGETS[0]))
-        long = min(found[-short_sign], key=lambda item: abs(item[0] - TARGETS[1]))
-        error = abs(short[0] - TARGETS[0]) + abs(long[0] - TARGETS[1])
-        if best is None or error < best[0]:
-            best = (error, short, long)
-    if best is None:
-        raise BenchError(f"no pair of configurations of opposite Delta sign lands in {WINDOW[0]} to {WINDOW[1]} cycles")
-    return best[1], best[2], collapse_gap
+        if np.isfinite(cycles):
+            found.append((cycles, config, delta))
+    return found
 
 
-def final_run(setting, name, config, predicted_cycles, revolution, fall, rise):
-    saves = RING_NODES + COUNTER_NODES + MONITOR_NODES
-    stop = 4 * CLK_PERIOD + (3 * predicted_cycles + 8) * revolution + 16 * CLK_PERIOD
-    table = run_race(setting, name, config, stop, saves, until_restart=True)
-    return measure_final(setting, name, table, config, predicted_cycles, fall, rise)
+def aim(found, sign, target, exclude=()):
+    """The configuration of one sign of Delta whose predicted cycles lie nearest the target."""
+    pool = [item for item in found if np.sign(item[2]) == sign and item[1] not in exclude
+            and WINDOW[0] <= item[0] <= WINDOW[1]]
+    if not pool:
+        raise BenchError(f"no configuration with Delta of sign {sign:+d} is predicted within {WINDOW[0]} to {WINDOW[1]} cycles")
+    return min(pool, key=lambda item: abs(item[0] - target))
 
 
-def measure_final(setting, name, table, config, predicted_cycles, fall, rise):
-    choices = stage_choices(config)
-    starts, stops = start_edges(table, setting.vdd)
-    if not (len(stops) and len(starts) > 1 and published_count(table, setting.vdd, stops[0])):
-        raise BenchError(f"{name}: no published sample and restart within three times the {predicted_cycles:.0f} predicted cycles")
-    time, vdd = table["time"], setting.vdd
-    start, stop = starts[0], stops[0]
+def measure_check(time, tap, vdd, start, stop, collapse_gap):
+    """Delta and predicted cycles of a race from its first revolutions at the tap.
+
+    The high and low phases change by +Delta and -Delta a revolution. The phase that shrinks reaches the
+    collapse gap after (phase - gap) / |Delta| more cycles."""
+    high, low = waveform.tap_phases(time, tap, vdd, start, stop)
+    count = min(len(high), len(low))
+    if count < 3:
+        raise MeasureError(f"{count} whole tap periods in a check race, 3 needed")
+    index = np.arange(count)
+    slope_high = np.polyfit(index, high[:count], 1)[0]
+    slope_low = np.polyfit(index, low[:count], 1)[0]
+    delta = (slope_high - slope_low) / 2
+    if delta == 0:
+        return delta, np.inf
+    # phase k of either kind belongs to the (k+1)th rise, counted while the phase outlasts the gap
+    shrinking = low if delta > 0 else high
+    return delta, len(shrinking) + max(shrinking[-1] - collapse_gap, 0) / abs(delta)
+
+
+def characterise(setting):
+    """Fall and rise delays of every element with every stage on inverter k, k = 0 to 3, in one run."""
+    race_edges = int(np.ceil((CHARACTERISE_REVOLUTIONS + 0.6) * setting.revolution_estimate / CLK_PERIOD))
+    configs = [int(f"{choice:02b}" * 16, 2) for choice in range(4)]
+    writes, last = race_writes(configs, race_edges)
+    table = simulate(setting, "characterise", clock_edge(last) + 1e-9, writes)
+    spans = race_spans(table, setting.vdd, 4)
     nodes = [column(table, node) for node in RING_NODES]
-    tap = nodes[4]
+    fall, rise = np.zeros((4, RING)), np.zeros((4, RING))
+    for choice, (start, stop) in enumerate(spans):
+        window = table["time"] <= stop
+        try:
+            fall[choice], rise[choice] = waveform.element_delays(table["time"][window], [node[window] for node in nodes],
+                                                                 setting.vdd, start, revolutions=CHARACTERISE_REVOLUTIONS)
+        except MeasureError as error:
+            raise BenchError(f"element delays on inverter {choice}: {error}") from None
+    return fall, rise
 
-    # same draws as predicted from
-    measured_fall, measured_rise = waveform.element_delays(time, nodes, vdd, start, revolutions=3)
-    expected_fall, expected_rise = config_delays(fall, rise, choices)
-    deviation = max(np.max(np.abs(measured_fall - expected_fall)), np.max(np.abs(measured_rise - expected_rise)))
-    if deviation > DELAY_TOLERANCE:
-        raise BenchError(f"{name}: element delays differ from the prediction by {deviation * 1e12:.2f} ps")
 
-    count, valid = published_count(table, vdd, stop)
+def check(setting, name, picks, collapse_gap):
+    """Each picked configuration raced for a few revolutions in one run, giving its measured Delta and cycles."""
+    race_edges = int(np.ceil((CHECK_REVOLUTIONS + 0.6) * setting.revolution_estimate / CLK_PERIOD))
+    writes, last = race_writes([config for _, config, _ in picks], race_edges)
+    table = simulate(setting, name, clock_edge(last) + 1e-9, writes)
+    spans = race_spans(table, setting.vdd, len(picks))
+    tap = column(table, RING_NODES[4])
+    measured = []
+    for (start, stop), (predicted, config, delta) in zip(spans, picks):
+        try:
+            measured.append(measure_check(table["time"], tap, setting.vdd, start, stop, collapse_gap))
+        except MeasureError as error:
+            raise BenchError(f"{name} of 0x{config:08x}: {error}") from None
+    return measured
+
+
+def final_run(setting, name, config, revolution):
+    """One race to its published sample. The run ends as START rises again, and the stop time is a fallback
+    a few revolutions past the longest race the rows allow."""
+    stop = clock_edge(4) + (WINDOW[1] + 5) * revolution + 8 * CLK_PERIOD
+    table = simulate(setting, name, stop, single_race_writes(config))
+    return measure_final(setting, name, table, config)
+
+
+def measure_final(setting, name, table, config):
+    time, vdd = table["time"], setting.vdd
+    starts, stops = start_edges(table, vdd)
+    bits = [column(table, f"count{bit}") for bit in range(9)]
+    valid = column(table, "random_valid")
+    if not (len(stops) and len(starts) > 1):
+        raise BenchError(f"{name}: the race did not end and restart within {WINDOW[1] + 5} revolutions")
+    start, stop = starts[0], stops[0]
+    published = published_count(time, bits, valid, vdd, stop)
+    if published is None:
+        raise BenchError(f"{name}: no RANDOM_VALID after START fell")
+    count, valid_time = published
+    tap = column(table, RING_NODES[4])
     cycles = waveform.cycles(time, tap, vdd, start, stop)
     narrowing = waveform.narrowing_phase(time, tap, vdd, start, stop)
+    frequency = waveform.node_frequency(time, tap, vdd, start, skip=1, count=2)
 
     # overhead
     rises = waveform.crossings(time, tap, vdd / 2, +1)
     last_edge = rises[(rises > start) & (rises < stop)][-1]
     restart = starts[starts > stop][0]
-    clock = column(table, "clk")
-    clock_rises = waveform.crossings(time, clock, vdd / 2, +1)
+    clock_rises = waveform.crossings(time, column(table, "clk"), vdd / 2, +1)
     counter_edges = np.concatenate([waveform.crossings(time, column(table, node), vdd / 2, direction)
                                     for node in COUNTER_NODES for direction in (+1, -1)])
     counter_edges = counter_edges[(counter_edges > start) & (counter_edges < stop)]
-    settled = counter_edges.max()
-    capture = clock_rises[clock_rises > settled][0]
-    return {"name": name, "config": config, "count": count, "cycles": cycles, "predicted": predicted_cycles,
-            "narrowing": narrowing, "deviation": deviation, "last_edge": last_edge, "restart": restart,
+    capture = clock_rises[clock_rises > counter_edges.max()][0]
+    return {"name": name, "config": config, "count": count, "cycles": cycles, "narrowing": narrowing,
+            "frequency": frequency, "last_edge": last_edge, "restart": restart,
             "phase": clock_rises[clock_rises > last_edge][0] - last_edge, "capture_to_start": restart - capture,
-            "direct": restart - last_edge, "published": valid}
+            "direct": restart - last_edge, "published": valid_time}
 
 
 def prepare(setting):
-    """The top level with the controller read in, and the co-simulation linked into the run folder."""
-    (setting.folder / "top.spice").write_text(flattened(setting.root / "cells/auroraring.spice", setting) + "\n")
-    link = setting.folder / "cosim.vvp"
-    if link.is_symlink() or link.exists():
-        link.unlink()
-    link.symlink_to(setting.cosim)
+    """The top level with the controller read in, shared by every whole-circuit run of the sample."""
+    (setting.folder / "top.spice").write_text(flattened(setting.root / "cells/auroraring.spice") + "\n")
+
+
+def pick_pair(setting, fall, rise, collapse_gap):
+    found = candidates(setting, fall, rise, collapse_gap)
+    return [aim(found, sign, AIM) for sign in (+1, -1)]
+
+
+def neighbours(config):
+    """Configurations that differ from config in one or two stages."""
+    for first in range(16):
+        for first_choice in range(4):
+            if first_choice == (config >> 2 * first) & 3:
+                continue
+            changed = config & ~(3 << 2 * first) | first_choice << 2 * first
+            yield changed
+            for second in range(first + 1, 16):
+                for second_choice in range(4):
+                    if second_choice != (config >> 2 * second) & 3:
+                        yield changed & ~(3 << 2 * second) | second_choice << 2 * second
+
+
+def re_aim(fall, rise, config, measured_delta, measured_cycles, collapse_gap):
+    """A configuration near a checked one, aimed at AIM cycles from the checked race's own Delta.
+
+    The prediction of a whole configuration is off by the next-stage effects of every stage, but the change
+    of Delta from one or two changed stages is predicted far better. The cycles scale as 1/|Delta| from
+    the check, and the sign of Delta stays."""
+    base, _ = predict(fall, rise, stage_choices(config), collapse_gap)
+    best = None
+    for changes, candidate in ((bin(config ^ other).count("1"), other) for other in neighbours(config)):
+        delta, _ = predict(fall, rise, stage_choices(candidate), collapse_gap)
+        expected = measured_delta + delta - base
+        if np.sign(expected) != np.sign(measured_delta):
+            continue
+        cycles = measured_cycles * abs(measured_delta) / abs(expected)
+        key = (abs(cycles - AIM), changes)
+        if best is None or key < best[0]:
+            best = (key, (cycles, candidate, expected))
+    if best is None:
+        raise BenchError(f"no configuration near 0x{config:08x} keeps the sign of its Delta")
+    return best[1]
 
 
 def main():
     setting = Setting()
-    corners = os.environ.get("AURORARING_SAMPLE_CORNERS")
-    if corners and setting.corner not in corners.split(","):
-        raise BenchError(f"not run at {setting.corner}: AURORARING_SAMPLE_CORNERS={corners} limits this bench to those corners, "
-                         f"because one whole-circuit sample takes over an hour of CPU")
     prepare(setting)
-    settle, first = in_parallel((settle_time, (setting,)), (characterise_one, (setting, 0, FIRST_CHARACTERISE_STOP)))
-    fall, rise, revolution = characterise(setting, first)
-    short, long, collapse_gap = choose(setting, fall, rise)
-    print(f"# {setting.corner} sample {setting.seed}: revolution {revolution * 1e9:.3f} ns, collapse gap {collapse_gap * 1e12:.0f} ps, "
-          f"settling 255 to 256 {settle * 1e9:.3f} ns")
-    for label, (cycles, config, delta) in (("short", short), ("long", long)):
-        print(f"# {label}: configuration 0x{config:08x}, Delta {delta * 1e12:+.3f} ps, predicted {cycles:.1f} cycles")
-    results = in_parallel(*[(final_run, (setting, label, config, cycles, revolution, fall, rise))
-                            for label, (cycles, config, delta) in (("short", short), ("long", long))])
+    print(f"# {setting.corner} sample {setting.seed}: every whole-circuit run with set xtrtol={XTRTOL}, "
+          f"maximum step {MAX_STEP * 1e12:.0f} ps", flush=True)
+    settle, (fall, rise) = in_parallel((settle_time, (setting,)), (characterise, (setting,)))
+    revolution = float(np.mean(np.sum(fall + rise, axis=1) / 2))
+    collapse_gap = AIM_GAP_ELEMENTS * float(np.mean((fall + rise) / 2))
+    sigma = element_sigma(fall, rise)
+    print(f"# revolution {revolution * 1e9:.3f} ns ({1e-6 / revolution:.1f} MHz) on inverters 0 to 3 alike, "
+          f"aiming gap {collapse_gap * 1e12:.0f} ps, settling 255 to 256 {settle * 1e9:.3f} ns, "
+          f"element sigma(t_f - t_r) {sigma * 1e12:.2f} ps", flush=True)
+
+    picks = pick_pair(setting, fall, rise, collapse_gap)
+    measured = check(setting, "check", picks, collapse_gap)
+    for (predicted, config, delta), (measured_delta, cycles) in zip(picks, measured):
+        print(f"# check 0x{config:08x}: Delta {delta * 1e12:+.2f} ps predicted, {measured_delta * 1e12:+.2f} ps measured, "
+              f"{predicted:.1f} cycles predicted, {cycles:.1f} from the check", flush=True)
+
+    # one re-aim, from what the check showed; the final race is what the rows judge
+    for position, (measured_delta, cycles) in enumerate(measured):
+        if not RE_AIM[0] <= cycles <= RE_AIM[1]:
+            _, config, _ = picks[position]
+            picks[position] = re_aim(fall, rise, config, measured_delta, cycles, collapse_gap)
+            expected, config, delta = picks[position]
+            print(f"# re-aimed 0x{config:08x}: Delta {delta * 1e12:+.2f} ps and {expected:.1f} cycles expected", flush=True)
+
+    results = in_parallel(*[(final_run, (setting, label, config, revolution))
+                            for label, (_, config, _) in zip(("first", "second"), picks)])
     for result in results:
-        print(f"# {result['name']}: COUNT {result['count']}, cycles {result['cycles']}, narrowing {result['narrowing']} phase, "
-              f"delays within {result['deviation'] * 1e12:.2f} ps of the prediction, "
+        print(f"# {result['name']}: configuration 0x{result['config']:08x}, COUNT {result['count']}, "
+              f"cycles {result['cycles']}, narrowing {result['narrowing']} phase, ring {result['frequency'] * 1e-6:.1f} MHz, "
               f"overhead {result['direct'] * 1e9:.2f} ns with the CLK edge {result['phase'] * 1e9:.2f} ns after the last edge")
     if {result["narrowing"] for result in results} != {"high", "low"}:
         raise BenchError("the two races do not narrow opposite tap phases")
+    slowest = min(result["frequency"] for result in results)
+    if slowest < RING_FLOOR:
+        raise BenchError(f"the ring ran at {slowest * 1e-6:.1f} MHz, below the {RING_FLOOR * 1e-6:.0f} MHz the stop rule needs")
     worst_overhead = max(max(result["direct"], settle + CLK_PERIOD + result["capture_to_start"]) for result in results)
-    for name, seconds in setting.cpu_seconds:
-        print(f"# cpu {name} {seconds:.1f} s")
-    print(f"count_error = {max(abs(result['count'] - result['cycles']) for result in results)}")
+    print(f"# cpu total {sum(seconds for _, seconds in setting.cpu_seconds):.1f} s")
+    print(f"count_error = {count_error(results)}")
     print(f"cycles_min = {min(result['cycles'] for result in results)}")
     print(f"cycles_max = {max(result['cycles'] for result in results)}")
     print(f"overhead_ns = {worst_overhead * 1e9:.3f}")
     print(f"settle_ns = {settle * 1e9:.3f}")
+    print(f"ring_min_mhz = {slowest * 1e-6:.1f}")
+    print(f"element_sigma_ps = {sigma * 1e12:.3f}")
 
 
 if __name__ == "__main__":
