@@ -69,6 +69,7 @@ save vdd c0_1 c0_2 c1_1 c1_2 c2_1 c2_2 c3_1 c3_2
 tran 1p 4.4n 0 10p
 let half = v(vdd)[1]/2
 let worst_ps = 0
+let sum_ps = 0
 let failed = 0
 meas tran rise0 trig v(c0_1) val=$&half fall=2 targ v(c0_2) val=$&half rise=2
 meas tran fall0 trig v(c0_1) val=$&half rise=2 targ v(c0_2) val=$&half fall=2
@@ -85,6 +86,7 @@ if rise0 > 0 and rise0 < 1n and fall0 > 0 and fall0 < 1n
   let fall_ps = fall0*1e12
   echo "tpd_rise0_ps = $&rise_ps"
   echo "tpd_fall0_ps = $&fall_ps"
+  let sum_ps = sum_ps + rise_ps + fall_ps
   if rise_ps > worst_ps
     let worst_ps = rise_ps
   end
@@ -100,6 +102,7 @@ if rise1 > 0 and rise1 < 1n and fall1 > 0 and fall1 < 1n
   let fall_ps = fall1*1e12
   echo "tpd_rise1_ps = $&rise_ps"
   echo "tpd_fall1_ps = $&fall_ps"
+  let sum_ps = sum_ps + rise_ps + fall_ps
   if rise_ps > worst_ps
     let worst_ps = rise_ps
   end
@@ -115,6 +118,7 @@ if rise2 > 0 and rise2 < 1n and fall2 > 0 and fall2 < 1n
   let fall_ps = fall2*1e12
   echo "tpd_rise2_ps = $&rise_ps"
   echo "tpd_fall2_ps = $&fall_ps"
+  let sum_ps = sum_ps + rise_ps + fall_ps
   if rise_ps > worst_ps
     let worst_ps = rise_ps
   end
@@ -130,6 +134,7 @@ if rise3 > 0 and rise3 < 1n and fall3 > 0 and fall3 < 1n
   let fall_ps = fall3*1e12
   echo "tpd_rise3_ps = $&rise_ps"
   echo "tpd_fall3_ps = $&fall_ps"
+  let sum_ps = sum_ps + rise_ps + fall_ps
   if rise_ps > worst_ps
     let worst_ps = rise_ps
   end
@@ -141,7 +146,9 @@ else
   let failed = 1
 end
 if failed = 0
+  let mean_ps = sum_ps/8
   echo "tpd_worst_ps = $&worst_ps"
+  echo "tpd_mean_ps = $&mean_ps"
 end
 .endc
 

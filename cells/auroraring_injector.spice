@@ -15,7 +15,7 @@ xwire_route_b start_buf vss cparasitic c=1f
 * nand a, ring input on top so the ring edge sees a discharged middle node
 * The middle node is pulled to vdd while start is low. Left alone it creeps up by leakage through
 * the ring-input device, and the launch would depend on how long start stayed low.
-xnand_a_p1 outa ina vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ rise time of the ring edge into stage 1
+xnand_a_p1 outa ina vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 2 um took 167 ps into the four inverters of stage 1 at ss_cold
 xnand_a_p2 outa start_buf vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xnand_a_n1 outa ina mid_a vss sg13_lv_nmos w=6.2u l=0.13u ad=2.108p as=2.108p pd=13.08u ps=13.08u  $ 0.8 um2 gate area sets the launch skew from mismatch
 xnand_a_n2 mid_a start_buf vss vss sg13_lv_nmos w=6.2u l=0.13u ad=2.108p as=2.108p pd=13.08u ps=13.08u  $ 0.8 um2 gate area sets the launch skew from mismatch
@@ -23,7 +23,7 @@ xnand_a_pre mid_a start_buf vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.1
 xwire_mid_a mid_a vss cparasitic c=0.3f
 
 * nand b, mirror of nand a
-xnand_b_p1 outb inb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xnand_b_p1 outb inb vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xnand_b_p2 outb start_buf vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xnand_b_n1 outb inb mid_b vss sg13_lv_nmos w=6.2u l=0.13u ad=2.108p as=2.108p pd=13.08u ps=13.08u
 xnand_b_n2 mid_b start_buf vss vss sg13_lv_nmos w=6.2u l=0.13u ad=2.108p as=2.108p pd=13.08u ps=13.08u

@@ -1,93 +1,95 @@
 .subckt auroraring_stage in out sel0 sel1 vdd vss
 
 * select decoder
-xdec_n_sel0 sel0_n sel0 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ static decoder, minimum size
-xdec_p_sel0 sel0_n sel0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xdec_n_sel1 sel1_n sel1 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xdec_p_sel1 sel1_n sel1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xdec_na0 pick0 sel0 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xdec_nb0 pick0 sel1 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xdec_pa0 nor0 sel0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xdec_pb0 pick0 sel1 nor0 vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xdec_ni0 pick0_n pick0 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xdec_pi0 pick0_n pick0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xdec_na1 pick1 sel0_n vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xdec_nb1 pick1 sel1 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xdec_pa1 nor1 sel0_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xdec_pb1 pick1 sel1 nor1 vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xdec_ni1 pick1_n pick1 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xdec_pi1 pick1_n pick1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xdec_na2 pick2 sel0 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xdec_nb2 pick2 sel1_n vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xdec_pa2 nor2 sel0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xdec_pb2 pick2 sel1_n nor2 vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xdec_ni2 pick2_n pick2 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xdec_pi2 pick2_n pick2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xdec_na3 pick3 sel0_n vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xdec_nb3 pick3 sel1_n vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xdec_pa3 nor3 sel0_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xdec_pb3 pick3 sel1_n nor3 vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xdec_ni3 pick3_n pick3 vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xdec_pi3 pick3_n pick3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* The raw bits feed every gate, so no inverters of sel0 and sel1 are needed. pick1 and pick2
+* come from sel0 and sel1 gated by pick3_n, which saves four devices a stage.
+xnor0_n0 pick0 sel0 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds pick0 low only while inverter 0 idles
+xnor0_n1 pick0 sel1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xnor0_p0 nor0 sel0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u  $ stiff high against the footer and gate coupling
+xnor0_p1 pick0 sel1 nor0 vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xnand3_n0 nand3 sel0 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ stiff low against the header and gate coupling
+xnand3_n1 pick3_n sel1 nand3 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xnand3_p0 pick3_n sel0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ sets the idle level only
+xnand3_p1 pick3_n sel1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xnand1_n0 nand1 sel0 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xnand1_n1 pick1_n pick3_n nand1 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xnand1_p0 pick1_n sel0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xnand1_p1 pick1_n pick3_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xnand2_n0 nand2 sel1 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xnand2_n1 pick2_n pick3_n nand2 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xnand2_p0 pick2_n sel1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xnand2_p1 pick2_n pick3_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-* inverter 0
-xin_n0 in pick0 a0 vss sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ about 0.4 of the inverter, wider only adds node junction
-xin_p0 in pick0_n a0 vdd sg13_lv_pmos w=1.1u l=0.13u ad=0.374p as=0.374p pd=2.88u ps=2.88u
-xhold0 a0 pick0_n vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ holds an idle input low
-xinv_n0 b0 a0 vss vss sg13_lv_nmos w=2.0u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ stage delay within 3% from 1.5u to 6u at ss_hot
-xinv_p0 b0 a0 vdd vdd sg13_lv_pmos w=2.8u l=0.13u ad=0.952p as=0.952p pd=6.28u ps=6.28u
-xout_n0 b0 pick0 out vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ wider than the input gate, it charges the ring node
-xout_p0 b0 pick0_n out vdd sg13_lv_pmos w=2.0u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xwire_a0 a0 vss cparasitic c=0.2f
-xwire_b0 b0 vss cparasitic c=0.2f
+* select drivers
+* Every ring edge couples into the selects through the gate channel and the footer.
+* Drivers of 1/1.5 um hold them, worth 7 ps of stage delay at ss_cold over minimum devices.
+xbar0_n pick0_n pick0 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xbar0_p pick0_n pick0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xbuf1_n pick1 pick1_n vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xbuf1_p pick1 pick1_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xbuf2_n pick2 pick2_n vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xbuf2_p pick2 pick2_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xbuf3_n pick3 pick3_n vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xbuf3_p pick3 pick3_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 
-* inverter 1
-xin_n1 in pick1 a1 vss sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
-xin_p1 in pick1_n a1 vdd sg13_lv_pmos w=1.1u l=0.13u ad=0.374p as=0.374p pd=2.88u ps=2.88u
-xhold1 a1 pick1_n vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xinv_n1 b1 a1 vss vss sg13_lv_nmos w=2.0u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xinv_p1 b1 a1 vdd vdd sg13_lv_pmos w=2.8u l=0.13u ad=0.952p as=0.952p pd=6.28u ps=6.28u
-xout_n1 b1 pick1 out vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xout_p1 b1 pick1_n out vdd sg13_lv_pmos w=2.0u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xwire_a1 a1 vss cparasitic c=0.2f
-xwire_b1 b1 vss cparasitic c=0.2f
+* inverter 0, power-gated, behind its own gate
+* Junction areas take shared diffusion, 0.19 um a side where two devices meet, as drawn in
+* the core. Headers and footers are four fingers of the inverter width.
+xhead0 rail0 pick0_n vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u  $ four times the inverter for the core area, six times gains about 3% at tt
+xinv0_p inv0 in rail0 vdd sg13_lv_pmos w=3u l=0.13u ad=0.57p as=0.57p pd=3.38u ps=3.38u  $ stage delay within 3% from 0.75 to 1.5 times these sizes
+xinv0_n inv0 in ground0 vss sg13_lv_nmos w=2.4u l=0.13u ad=0.456p as=0.456p pd=2.78u ps=2.78u  $ wider than 2 um to bring the ss_cold fall down to the rise
+xfoot0 ground0 pick0 vss vss sg13_lv_nmos w=9.6u l=0.13u ng=4 ad=1.824p as=2.544p pd=11.12u ps=16.52u  $ four times the inverter
+xgate0_n inv0 pick0 out vss sg13_lv_nmos w=1.8u l=0.13u ad=0.342p as=0.342p pd=2.18u ps=2.18u  $ balances rise and fall at ss_cold, 1.2/1.8 or 2.2/3.3 um are 4% slower
+xgate0_p inv0 pick0_n out vdd sg13_lv_pmos w=2.4u l=0.13u ad=0.456p as=0.456p pd=2.78u ps=2.78u  $ a wider device adds more ring load than it saves
 
-* inverter 2
-xin_n2 in pick2 a2 vss sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
-xin_p2 in pick2_n a2 vdd sg13_lv_pmos w=1.1u l=0.13u ad=0.374p as=0.374p pd=2.88u ps=2.88u
-xhold2 a2 pick2_n vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xinv_n2 b2 a2 vss vss sg13_lv_nmos w=2.0u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xinv_p2 b2 a2 vdd vdd sg13_lv_pmos w=2.8u l=0.13u ad=0.952p as=0.952p pd=6.28u ps=6.28u
-xout_n2 b2 pick2 out vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xout_p2 b2 pick2_n out vdd sg13_lv_pmos w=2.0u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xwire_a2 a2 vss cparasitic c=0.2f
-xwire_b2 b2 vss cparasitic c=0.2f
+* inverter 1, power-gated, behind its own gate
+xhead1 rail1 pick1_n vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
+xinv1_p inv1 in rail1 vdd sg13_lv_pmos w=3u l=0.13u ad=0.57p as=0.57p pd=3.38u ps=3.38u
+xinv1_n inv1 in ground1 vss sg13_lv_nmos w=2.4u l=0.13u ad=0.456p as=0.456p pd=2.78u ps=2.78u
+xfoot1 ground1 pick1 vss vss sg13_lv_nmos w=9.6u l=0.13u ng=4 ad=1.824p as=2.544p pd=11.12u ps=16.52u
+xgate1_n inv1 pick1 out vss sg13_lv_nmos w=1.8u l=0.13u ad=0.342p as=0.342p pd=2.18u ps=2.18u
+xgate1_p inv1 pick1_n out vdd sg13_lv_pmos w=2.4u l=0.13u ad=0.456p as=0.456p pd=2.78u ps=2.78u
 
-* inverter 3
-xin_n3 in pick3 a3 vss sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
-xin_p3 in pick3_n a3 vdd sg13_lv_pmos w=1.1u l=0.13u ad=0.374p as=0.374p pd=2.88u ps=2.88u
-xhold3 a3 pick3_n vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xinv_n3 b3 a3 vss vss sg13_lv_nmos w=2.0u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xinv_p3 b3 a3 vdd vdd sg13_lv_pmos w=2.8u l=0.13u ad=0.952p as=0.952p pd=6.28u ps=6.28u
-xout_n3 b3 pick3 out vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xout_p3 b3 pick3_n out vdd sg13_lv_pmos w=2.0u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xwire_a3 a3 vss cparasitic c=0.2f
-xwire_b3 b3 vss cparasitic c=0.2f
+* inverter 2, power-gated, behind its own gate
+xhead2 rail2 pick2_n vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
+xinv2_p inv2 in rail2 vdd sg13_lv_pmos w=3u l=0.13u ad=0.57p as=0.57p pd=3.38u ps=3.38u
+xinv2_n inv2 in ground2 vss sg13_lv_nmos w=2.4u l=0.13u ad=0.456p as=0.456p pd=2.78u ps=2.78u
+xfoot2 ground2 pick2 vss vss sg13_lv_nmos w=9.6u l=0.13u ng=4 ad=1.824p as=2.544p pd=11.12u ps=16.52u
+xgate2_n inv2 pick2 out vss sg13_lv_nmos w=1.8u l=0.13u ad=0.342p as=0.342p pd=2.18u ps=2.18u
+xgate2_p inv2 pick2_n out vdd sg13_lv_pmos w=2.4u l=0.13u ad=0.456p as=0.456p pd=2.78u ps=2.78u
 
-* decoder wires
-xwire_sel0_n sel0_n vss cparasitic c=0.1f
-xwire_sel1_n sel1_n vss cparasitic c=0.1f
+* inverter 3, power-gated, behind its own gate
+xhead3 rail3 pick3_n vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
+xinv3_p inv3 in rail3 vdd sg13_lv_pmos w=3u l=0.13u ad=0.57p as=0.57p pd=3.38u ps=3.38u
+xinv3_n inv3 in ground3 vss sg13_lv_nmos w=2.4u l=0.13u ad=0.456p as=0.456p pd=2.78u ps=2.78u
+xfoot3 ground3 pick3 vss vss sg13_lv_nmos w=9.6u l=0.13u ng=4 ad=1.824p as=2.544p pd=11.12u ps=16.52u
+xgate3_n inv3 pick3 out vss sg13_lv_nmos w=1.8u l=0.13u ad=0.342p as=0.342p pd=2.18u ps=2.18u
+xgate3_p inv3 pick3_n out vdd sg13_lv_pmos w=2.4u l=0.13u ad=0.456p as=0.456p pd=2.78u ps=2.78u
+
+* wire loads
+xwire_rail0 rail0 vss cparasitic c=0.2f
+xwire_ground0 ground0 vss cparasitic c=0.2f
+xwire_inv0 inv0 vss cparasitic c=0.2f
+xwire_rail1 rail1 vss cparasitic c=0.2f
+xwire_ground1 ground1 vss cparasitic c=0.2f
+xwire_inv1 inv1 vss cparasitic c=0.2f
+xwire_rail2 rail2 vss cparasitic c=0.2f
+xwire_ground2 ground2 vss cparasitic c=0.2f
+xwire_inv2 inv2 vss cparasitic c=0.2f
+xwire_rail3 rail3 vss cparasitic c=0.2f
+xwire_ground3 ground3 vss cparasitic c=0.2f
+xwire_inv3 inv3 vss cparasitic c=0.2f
 xwire_nor0 nor0 vss cparasitic c=0.1f
-xwire_pick0 pick0 vss cparasitic c=0.1f
-xwire_nor1 nor1 vss cparasitic c=0.1f
-xwire_pick1 pick1 vss cparasitic c=0.1f
-xwire_nor2 nor2 vss cparasitic c=0.1f
-xwire_pick2 pick2 vss cparasitic c=0.1f
-xwire_nor3 nor3 vss cparasitic c=0.1f
-xwire_pick3 pick3 vss cparasitic c=0.1f
-xwire_pick0_n pick0_n vss cparasitic c=0.1f
-xwire_pick1_n pick1_n vss cparasitic c=0.1f
-xwire_pick2_n pick2_n vss cparasitic c=0.1f
-xwire_pick3_n pick3_n vss cparasitic c=0.1f
+xwire_nand1 nand1 vss cparasitic c=0.1f
+xwire_nand2 nand2 vss cparasitic c=0.1f
+xwire_nand3 nand3 vss cparasitic c=0.1f
+xwire_pick0 pick0 vss cparasitic c=0.5f
+xwire_pick1 pick1 vss cparasitic c=0.5f
+xwire_pick2 pick2 vss cparasitic c=0.5f
+xwire_pick3 pick3 vss cparasitic c=0.5f
+xwire_pick0_n pick0_n vss cparasitic c=0.5f
+xwire_pick1_n pick1_n vss cparasitic c=0.5f
+xwire_pick2_n pick2_n vss cparasitic c=0.5f
+xwire_pick3_n pick3_n vss cparasitic c=0.5f
 
 .ends
