@@ -6,7 +6,7 @@ PYTHON ?= python3
 RTL := $(wildcard rtl/*.sv)
 COSIM := build/rtl/auroraring_cosim.vvp
 
-.PHONY: all rtl test typ corners stage pulse signoff clean
+.PHONY: all rtl test typ corners stage pulse synchronizer signoff clean
 
 all: rtl
 
@@ -15,7 +15,8 @@ rtl: $(COSIM)
 $(COSIM): $(RTL) tests/rtl/build.sh
 	bash tests/rtl/build.sh
 
-test: rtl
+test:
+	bash tests/rtl/build.sh smoke
 	$(PYTHON) -m pytest -q tests
 
 # whole circuit at typical, schematic
@@ -30,6 +31,12 @@ stage:
 
 pulse:
 	signoff sim $(CONFIG) pulse --corner ss_hot,ff_cold
+
+# ripple delays into the synchronizer, its transfer, and the flop's metastability
+synchronizer:
+	$(PYTHON) benches/synchronizer.py ripple tt ss_cold
+	$(PYTHON) benches/synchronizer.py timing ss_cold ss_hot
+	$(PYTHON) benches/synchronizer.py metastability tt ss_cold
 
 signoff: rtl
 	signoff run $(CONFIG) -j $(JOBS)

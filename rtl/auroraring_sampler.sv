@@ -17,28 +17,27 @@ module auroraring_sampler (
   typedef enum logic [1:0] {
     IDLE,
     ARM,
-    RACE,
-    CONFIRM
+    RACE
   } state_t;
 
-  // COUNT_SYNC lags the counter by two edges, so the values seen on the first
-  // three edges after START rises are stale or cleared and only seed the
-  // comparison.
-  localparam logic [1:0] FIRST_COMPARE = 2'd3;
+  // COUNT_SYNC shows on each edge the count captured one edge earlier. On
+  // the edge that raises START and the next it holds the last race's count
+  // and then the cleared counter, so the reads compared are taken from the
+  // second edge after START rises.
+  localparam logic [1:0] COMPARE_AGE = 2'd3;
   localparam logic [8:0] TIMEOUT = 9'd511;
 
   state_t     state;
   state_t     state_next;
   logic [1:0] age;
   logic [8:0] previous;
-  logic       repeated;
-  logic       publish;
+  logic [8:0] before_previous;
+  logic       settled;
 
-  // A running ring moves the count by two or more between edges, so a repeated
-  // value means a stopped counter. The value after the stop was captured
-  // before START fell and must agree too, which rejects a read in mid-ripple.
-  assign repeated = count_sync == previous;
-  assign publish  = run && state == CONFIRM && repeated;
+  // A read taken while the counter ripples can equal the read before it, so
+  // the race is over only when three consecutive reads agree.
+  assign settled = run && state == RACE && age == COMPARE_AGE &&
+                   count_sync == previous && previous == before_previous;
 
   // next state
   always_comb begin
@@ -56,16 +55,13 @@ module auroraring_sampler (
           start_next = 1'b1;
         end
         RACE: begin
-          if (age == FIRST_COMPARE && repeated) begin
-            state_next = CONFIRM;
+          if (settled) begin
+            state_next = ARM;
           end else begin
             start_next = 1'b1;
           end
         end
-        CONFIRM: begin
-          state_next = RACE;
-          start_next = 1'b1;
-        end
+        default: state_next = IDLE;
       endcase
     end
   end
@@ -73,19 +69,21 @@ module auroraring_sampler (
   // race control
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state     <= IDLE;
-      start     <= 1'b0;
-      cnt_rst_n <= 1'b0;
-      age       <= '0;
-      previous  <= '0;
+      state           <= IDLE;
+      start           <= 1'b0;
+      cnt_rst_n       <= 1'b0;
+      age             <= '0;
+      previous        <= '0;
+      before_previous <= '0;
     end else begin
-      state     <= state_next;
-      start     <= start_next;
-      cnt_rst_n <= start_next;
-      previous  <= count_sync;
+      state           <= state_next;
+      start           <= start_next;
+      cnt_rst_n       <= start_next;
+      previous        <= count_sync;
+      before_previous <= previous;
       if (state != RACE) begin
         age <= '0;
-      end else if (age != FIRST_COMPARE) begin
+      end else if (age != COMPARE_AGE) begin
         age <= age + 2'd1;
       end
     end
@@ -99,11 +97,11 @@ module auroraring_sampler (
       random_valid <= 1'b0;
       alert        <= 1'b0;
     end else begin
-      random_valid <= publish;
-      if (publish) begin
-        count  <= previous;
-        random <= previous[2:0];
-        alert  <= previous == TIMEOUT;
+      random_valid <= settled;
+      if (settled) begin
+        count  <= count_sync;
+        random <= count_sync[2:0];
+        alert  <= count_sync == TIMEOUT;
       end
     end
   end

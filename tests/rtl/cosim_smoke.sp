@@ -27,14 +27,15 @@ awrite [reg_we reg_addr0 reg_addr1
 + writes
 .model writes d_source input_file="$ROOT/tests/cases/cosim_smoke_writes.txt"
 
-* synchronized count: 7, 14, 21, 28, then 45 held until the clear reaches it
-* START rises on the edge at 42.5 ns, and the count reaches COUNT_SYNC two edges after each capture
-vcount0 count_src0 0 pwl(0 0 57.7n 0 57.75n {vdd} 62.7n {vdd} 62.75n 0 67.7n 0 67.75n {vdd} 72.7n {vdd} 72.75n 0 77.7n 0 77.75n {vdd} 97.7n {vdd} 97.75n 0)
-vcount1 count_src1 0 pwl(0 0 57.7n 0 57.75n {vdd} 67.7n {vdd} 67.75n 0)
-vcount2 count_src2 0 pwl(0 0 57.7n 0 57.75n {vdd} 97.7n {vdd} 97.75n 0)
-vcount3 count_src3 0 pwl(0 0 62.7n 0 62.75n {vdd} 67.7n {vdd} 67.75n 0 72.7n 0 72.75n {vdd} 97.7n {vdd} 97.75n 0)
-vcount4 count_src4 0 pwl(0 0 67.7n 0 67.75n {vdd} 77.7n {vdd} 77.75n 0)
-vcount5 count_src5 0 pwl(0 0 77.7n 0 77.75n {vdd} 97.7n {vdd} 97.75n 0)
+* synchronized count after the falling CLK edges: 7, 14, 14, 21, then 45 held until the clear reaches it
+* START rises on the edge at 42.5 ns, and the reads from 52.5 ns on are compared. Two equal reads of 14
+* must not stop the race, and three of 45 stop it on the edge at 82.5 ns.
+vcount0 count_src0 0 pwl(0 0 50.15n 0 50.2n {vdd} 55.15n {vdd} 55.2n 0 65.15n 0 65.2n {vdd} 90.15n {vdd} 90.2n 0)
+vcount1 count_src1 0 pwl(0 0 50.15n 0 50.2n {vdd} 65.15n {vdd} 65.2n 0)
+vcount2 count_src2 0 pwl(0 0 50.15n 0 50.2n {vdd} 90.15n {vdd} 90.2n 0)
+vcount3 count_src3 0 pwl(0 0 55.15n 0 55.2n {vdd} 65.15n {vdd} 65.2n 0 70.15n 0 70.2n {vdd} 90.15n {vdd} 90.2n 0)
+vcount4 count_src4 0 pwl(0 0 65.15n 0 65.2n {vdd} 70.15n {vdd} 70.2n 0)
+vcount5 count_src5 0 pwl(0 0 70.15n 0 70.2n {vdd} 90.15n {vdd} 90.2n 0)
 vcount6 count_src6 0 0
 vcount7 count_src7 0 0
 vcount8 count_src8 0 0

@@ -79,13 +79,18 @@ module reset_test;
     end
   end
 
-  // counter and synchronizer, three counts per CLK cycle
+  // counter and synchronizer, three counts per CLK cycle, COUNT_SYNC after the falling edge
+  logic [8:0] first_rank = '0;
   always @(posedge clk) begin
     if (rst_n === 1'b1) begin
       if (cnt_rst_n === 1'b0) ring_count <= '0;
       else if (start === 1'b1 && ring_count < 9'd60) ring_count <= ring_count + 9'd3;
-      count_sync <= ring_count;
+      first_rank <= ring_count;
     end
+  end
+
+  always @(negedge clk) begin
+    if (rst_n === 1'b1) count_sync <= first_rank;
   end
 
   task automatic write_register(input logic [1:0] address, input logic [31:0] data);

@@ -6,8 +6,9 @@ module sampler_test;
   // dfrbp_1 clock to output at ss_hot, per ripple stage
   localparam int RIPPLE_PS = 350;
   localparam int LAUNCH_PS = 400;
-  // last ring edge to the next START: settling, wait for an edge and four
-  // edges of synchronizer and comparison (the output buffers are not modelled)
+  // last ring edge to the next START: settling, wait for an edge, then the
+  // capture, three reads and the cycle with START low (the output buffers are
+  // not modelled)
   localparam int OVERHEAD_LIMIT_PS = 3200 + 5000 + 20000;
 
   typedef enum logic [1:0] {
@@ -96,20 +97,21 @@ module sampler_test;
 
   always @(negedge cnt_rst_n) counter = '0;
 
-  // two-flop synchronizer
+  // two-flop synchronizer, the second flop on the falling edge
   always @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      sync_first <= '0;
-      count_sync <= '0;
-    end else begin
-      sync_first <= counter;
-      count_sync <= sync_first;
-    end
+    if (!rst_n) sync_first <= '0;
+    else sync_first <= counter;
+  end
+
+  always @(negedge clk or negedge rst_n) begin
+    if (!rst_n) count_sync <= '0;
+    else count_sync <= sync_first;
   end
 
   // ring
   // PAUSE freezes the tap across two edges of CLK, so the sampler sees two
-  // equal values, and resumes before the third is captured.
+  // equal values, and resumes before the third is captured. The race must go
+  // on and publish every cycle.
   task automatic run_ring(input int index);
     int period_ps = race_period_ps[index];
     #(LAUNCH_PS);
@@ -154,10 +156,8 @@ module sampler_test;
     int    expected = cycles > 511 ? 511 : cycles;
     int    overhead_ps;
     time   edge_time;
-    @(posedge clk);
-    edge_time = $time;
     #100;
-    if (kind == NORMAL) begin
+    if (kind == NORMAL || kind == PAUSE) begin
       expected_publishes++;
       if (!random_valid) begin
         miss($sformatf("race %0d of %0d cycles published nothing", index, cycles));
@@ -166,7 +166,11 @@ module sampler_test;
         miss($sformatf("race %0d: count %0d random %0d alert %b, expected %0d", index, count,
                        random, alert, expected));
       end
+      @(posedge clk);
+      edge_time = $time;
+      #100;
       if (!start) miss($sformatf("race %0d: START did not rise on the edge after it fell", index));
+      if (random_valid) miss($sformatf("race %0d: RANDOM_VALID high for more than one cycle", index));
       $display("race %0d: %0d cycles, period %0d ps, count %0d, alert %b", index, cycles,
                race_period_ps[index], count, alert);
       if (cycles > 0 && cycles <= 511) begin
@@ -180,8 +184,11 @@ module sampler_test;
     end else if (random_valid) begin
       miss($sformatf("race %0d of kind %0d published %0d", index, kind, count));
     end
-    if (kind == PAUSE && !start) miss($sformatf("race %0d: no restart after a rejected sample", index));
-    if (kind == CUT && start) miss($sformatf("race %0d: START rose again while disabled", index));
+    if (kind == CUT) begin
+      @(posedge clk);
+      #100;
+      if (start) miss($sformatf("race %0d: START rose again while disabled", index));
+    end
   endtask
 
   always @(negedge start) begin
