@@ -12,8 +12,8 @@ module stop_rule_test;
   localparam int BUFFER_PS = 500;
   // A bit that changes within this window around a first-rank CLK edge is captured as a random value. It
   // covers the spread of the measured ripple delays (12 ps) and the ring's jitter over two revolutions, twice
-  // over. At 2.55 ns two revolutions take about one CLK period, and the rule then fails from a window of
-  // about 100 ps, so the window must not be widened to make the test look stricter.
+  // over. At 2.55 ns two revolutions take about one CLK period, and there the three-read rule fails from a
+  // window of about 100 ps.
   localparam int SETUP_PS = 30;
   localparam int HOLD_PS = 20;
   localparam int FLOP_PS = 250;
@@ -21,7 +21,7 @@ module stop_rule_test;
 
   // revolution periods: the new ring's expected tt and ss_cold, then the first cut's
   int PERIOD_PS[PERIODS] = '{2080, 3500, 2550, 4480};
-  int SLOW[PERIODS] = '{0, 1, 0, 1};
+  int SS_COLD[PERIODS] = '{0, 1, 0, 1};
 
   // ripple delays of the transistor counter into the first rank, in ps, mean rise then fall of each bit: bit 0
   // after the rising tap edge at the ring node, every other bit after the fall of the bit below. Bit 8 never
@@ -29,7 +29,7 @@ module stop_rule_test;
   // python3 benches/synchronizer.py ripple tt (256 tap edges at 2.08 ns)
   int TT_DELAY_PS[18] = '{273, 297, 259, 239, 180, 161, 181, 161, 181, 160, 178, 159, 180, 160, 180, 160, 184, 160};
   // python3 benches/synchronizer.py ripple ss_cold (256 tap edges at 3.50 ns)
-  int SLOW_DELAY_PS[18] = '{456, 485, 432, 398, 297, 262, 296, 262, 295, 261, 293, 258, 295, 261, 297, 261, 303, 261};
+  int SS_COLD_DELAY_PS[18] = '{456, 485, 432, 398, 297, 262, 296, 262, 295, 261, 293, 258, 295, 261, 297, 261, 303, 261};
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -82,7 +82,6 @@ module stop_rule_test;
   int       race_cycles = 0;
   int       tap_edges = 0;
   time      last_tap = 0;
-  logic     ring_running = 1'b0;
   logic     published = 1'b1;
   logic     awaiting_start = 1'b0;
   logic     finishing = 1'b0;
@@ -97,7 +96,8 @@ module stop_rule_test;
   endfunction
 
   function int delay_ps(input int bit_index, input logic falling);
-    delay_ps = SLOW[period_index] ? SLOW_DELAY_PS[2 * bit_index + falling] : TT_DELAY_PS[2 * bit_index + falling];
+    delay_ps = SS_COLD[period_index] ? SS_COLD_DELAY_PS[2 * bit_index + falling] :
+                                       TT_DELAY_PS[2 * bit_index + falling];
   endfunction
 
   task automatic miss(input string what);
@@ -183,7 +183,6 @@ module stop_rule_test;
     launch_ps = 300 + (race_index * 1931) % CLOCK_PS;
     tap_edges = 0;
     published = 1'b0;
-    ring_running = 1'b1;
     #(launch_ps);
     while (tap_edges < race_cycles && start) begin
       tap = 1'b1;
@@ -193,7 +192,6 @@ module stop_rule_test;
       tap = 1'b0;
       #(period_ps - period_ps / 2);
     end
-    ring_running = 1'b0;
   end
 
   always @(negedge start) begin
