@@ -262,8 +262,27 @@ def timing(corner, folder):
 
 # metastability
 
-def metastability_deck(corner, data_delay, stop):
+def metastability_deck(corner, data_delay, stop, falling=False):
     half = CORNERS[corner][1] / 2
+    if falling:
+        # a first edge at 1.5 ns loads a one, so the edge at 3 ns captures a falling input
+        clock = "pwl(0 0 1.5n 0 1.55n {vdd} 2n {vdd} 2.05n 0 3n 0 3.05n {vdd})"
+        data = f"pwl(0 {{vdd}} {data_delay:.18e} {{vdd}} {data_delay + 60e-12:.18e} 0)"
+        measures = f"""meas tran clock_edge when v(clk)={half} rise=2
+meas tran data_edge when v(d)={half} fall=1
+meas tran extreme min v(meta) from=3n
+if extreme < {half}
+  meas tran output_edge when v(meta)={half} fall=1
+end"""
+    else:
+        clock = "pwl(0 0 3n 0 3.05n {vdd})"
+        data = f"pwl(0 0 {data_delay:.18e} 0 {data_delay + 60e-12:.18e} {{vdd}})"
+        measures = f"""meas tran clock_edge when v(clk)={half} rise=1
+meas tran data_edge when v(d)={half} rise=1
+meas tran extreme max v(meta)
+if extreme > {half}
+  meas tran output_edge when v(meta)={half} rise=1
+end"""
     return f"""* sg13g2_dfrbp_1 capture near its window at {corner}
 {header(corner)}.option {CAPTURE_OPTIONS}
 
@@ -271,10 +290,10 @@ vdd vdd 0 {{vdd}}
 vdrive drive 0 {{vdd}}
 
 * clock edge at 3 ns, the data edge swept against it
-vclock clock_source 0 pwl(0 0 3n 0 3.05n {{vdd}})
+vclock clock_source 0 {clock}
 xclock clk clock_source drive 0 sg13g2_buf_4
 xwire_clock clk 0 cparasitic c=30f  $ the other eight first-rank clock pins and the wire
-vdata data_source 0 pwl(0 0 {data_delay:.18e} 0 {data_delay + 60e-12:.18e} {{vdd}})
+vdata data_source 0 {data}
 xdata d data_source drive 0 sg13g2_buf_1
 xwire_d d 0 cparasitic c=2f
 vreset reset_source 0 pwl(0 0 1n 0 1.05n {{vdd}})
@@ -291,13 +310,8 @@ tran 1p {stop:.4e} 0 {CAPTURE_STEP}
 let clock_edge = -1
 let data_edge = -1
 let output_edge = -1
-let peak = 0
-meas tran clock_edge when v(clk)={half} rise=1
-meas tran data_edge when v(d)={half} rise=1
-meas tran peak max v(meta)
-if peak > {half}
-  meas tran output_edge when v(meta)={half} rise=1
-end
+let extreme = 0
+{measures}
 echo "clock_edge = $&clock_edge"
 echo "data_edge = $&data_edge"
 echo "output_edge = $&output_edge"
@@ -398,6 +412,26 @@ def metastability(corner, folder):
     tau, intercept, floor = fit_tau(offsets[linear], clock_to_q[linear])
     residual = clock_to_q[linear] - (intercept - tau * np.log(offsets[linear] + floor))
 
+    # balance point for a falling input, which the ripple gives as often as a rising one
+    def run_falling(data_delay):
+        nonlocal total_cpu, runs
+        log, cpu = simulate(folder, "capture_falling", metastability_deck(corner, data_delay, 3e-9 + CLK_PERIOD / 2, True))
+        total_cpu += cpu
+        runs += 1
+        return read_edges(log)
+
+    early, late = 2.5e-9, 3.3e-9
+    if run_falling(early)["output_edge"] <= 0 or run_falling(late)["output_edge"] > 0:
+        raise BenchError("the flop does not capture an early falling input and miss a late one")
+    while late - early > 1e-15:
+        middle = 0.5 * (early + late)
+        if run_falling(middle)["output_edge"] > 0:
+            early = middle
+        else:
+            late = middle
+    balance_falling = run_falling(early)
+    setup_falling = balance_falling["clock_edge"] - balance_falling["data_edge"]
+
     # failure rate with the half period that the falling-edge second flop leaves
     resolve_time = CLK_PERIOD / 2 - nominal_clock_to_q - setup
     rate, aperture = failure_rate(tau, intercept, nominal_clock_to_q, resolve_time, 1 / CLK_PERIOD, 1 / period)
@@ -407,6 +441,7 @@ def metastability(corner, folder):
     print(f"aperture_ps = {aperture * 1e12:.2f}")
     print(f"clock_to_q_ps = {nominal_clock_to_q * 1e12:.1f}")
     print(f"setup_ps = {setup * 1e12:.1f}")
+    print(f"setup_falling_ps = {setup_falling * 1e12:.1f}")
     print(f"resolve_time_ns = {resolve_time * 1e9:.3f}")
     print(f"resolve_time_constants = {resolve_time / tau:.2f}")
     print(f"data_rate_mhz = {1e-6 / period:.1f}")

@@ -10,18 +10,22 @@ module stop_rule_test;
   localparam int OVERHEAD_LIMIT_PS = 30000;
   // START buffer and bridges, not modelled as delays here
   localparam int BUFFER_PS = 500;
-  // A bit that changes within this window around a first-rank CLK edge is captured as a random value. It
+  // A bit that changes within this distance of its capture point is captured as a random value. The window
   // covers the spread of the measured ripple delays (12 ps) and the ring's jitter over two revolutions, twice
   // over. At 2.55 ns two revolutions take about one CLK period, and there the three-read rule fails from a
   // window of about 100 ps.
-  localparam int SETUP_PS = 30;
-  localparam int HOLD_PS = 20;
+  localparam int WINDOW_PS = 25;
   localparam int FLOP_PS = 250;
   localparam int RESET_PS = 300;
 
   // revolution periods: the new ring's expected tt and ss_cold, then the first cut's
   int PERIOD_PS[PERIODS] = '{2080, 3500, 2550, 4480};
   int SS_COLD[PERIODS] = '{0, 1, 0, 1};
+
+  // capture points of dfrbp_1 before its CLK edge, in ps, for a rising then a falling input
+  // python3 benches/synchronizer.py metastability tt, and ss_cold
+  int TT_CAPTURE_PS[2] = '{87, 84};
+  int SS_COLD_CAPTURE_PS[2] = '{147, 135};
 
   // ripple delays of the transistor counter into the first rank, in ps, mean rise then fall of each bit: bit 0
   // after the rising tap edge at the ring node, every other bit after the fall of the bit below. Bit 8 never
@@ -136,20 +140,22 @@ module stop_rule_test;
   end
 
   // synchronizer: first rank on the rising edge, second on the falling edge
-  time        edge_time;
   logic [8:0] captured;
+  int         capture_ps;
   always @(posedge clk) begin
-    edge_time = $time;
-    #(HOLD_PS);
     for (int bit_index = 0; bit_index < 9; bit_index++) begin
-      if (last_change[bit_index] + SETUP_PS > edge_time && last_change[bit_index] > 0) begin
+      capture_ps = SS_COLD[period_index] ? SS_COLD_CAPTURE_PS[!counter[bit_index]] :
+                                           TT_CAPTURE_PS[!counter[bit_index]];
+      if (last_change[bit_index] == 0 || last_change[bit_index] < $time - capture_ps - WINDOW_PS) begin
+        captured[bit_index] = counter[bit_index];
+      end else if (last_change[bit_index] > $time - capture_ps + WINDOW_PS) begin
+        captured[bit_index] = !counter[bit_index];
+      end else begin
         captured[bit_index] = $random(seed) & 1;
         unresolved_captures++;
-      end else begin
-        captured[bit_index] = counter[bit_index];
       end
     end
-    #(FLOP_PS - HOLD_PS);
+    #(FLOP_PS);
     first_rank = rst_n ? captured : '0;
   end
 
