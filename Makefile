@@ -6,7 +6,7 @@ PYTHON ?= python3
 RTL := $(wildcard rtl/*.sv)
 COSIM := build/rtl/auroraring_cosim.vvp
 
-.PHONY: all rtl test typ corners stage floor pulse signoff clean
+.PHONY: all rtl test typ corners stage floor pulse synchronizer crossings signoff clean
 
 all: rtl
 
@@ -15,7 +15,8 @@ rtl: $(COSIM)
 $(COSIM): $(RTL) tests/rtl/build.sh
 	bash tests/rtl/build.sh
 
-test: rtl
+test:
+	bash tests/rtl/build.sh smoke
 	$(PYTHON) -m pytest -q tests
 
 # whole circuit at typical, schematic
@@ -25,22 +26,23 @@ typ: rtl
 corners: rtl
 	signoff sim $(CONFIG) race skew sample current --corner $(CORNERS) -j $(JOBS)
 
-# stage and floor benches run outside CI, from a configuration of their own
-BENCHES := build/benches.toml
+# benches outside CI, from a configuration that adds them and the crossing corners to the sign-off one
+DESIGN := benches/design.toml
 
-$(BENCHES): $(CONFIG)
-	mkdir -p build
-	sed -n '/^\[\[bench\]\]/q;p' $(CONFIG) > $@
-	printf '[[bench]]\nname = "stage"\ndeck = "benches/stage.sp"\n\n[[bench]]\nname = "floor"\ndeck = "benches/floor.sp"\n' >> $@
+stage:
+	signoff sim $(DESIGN) stage --corner tt,ss_cold,ss_hot -j $(JOBS) --out build/stage
 
-stage: $(BENCHES)
-	signoff sim $(BENCHES) stage --corner tt,ss_cold,ss_hot -j $(JOBS)
-
-floor: $(BENCHES)
-	signoff sim $(BENCHES) floor --corner tt,ss_cold,ss_hot -j $(JOBS)
+floor:
+	signoff sim $(DESIGN) floor --corner tt,ss_cold,ss_hot -j $(JOBS) --out build/floor
 
 pulse:
 	signoff sim $(CONFIG) pulse --corner ss_hot,ff_cold
+
+# ripple delays into the synchronizer, its transfer, and the flop's metastability
+synchronizer:
+	$(PYTHON) benches/synchronizer.py ripple tt ss_cold
+	$(PYTHON) benches/synchronizer.py timing ss_cold ss_hot
+	$(PYTHON) benches/synchronizer.py metastability tt ss_cold
 
 signoff: rtl
 	signoff run $(CONFIG) -j $(JOBS)
