@@ -23,7 +23,7 @@ RE_AIM = (33, 60)
 WINDOW = (30, 100)
 CANDIDATES = 20000
 SETTLE_PERIOD = 0.4e-9
-CHARACTERISE_REVOLUTIONS = 3
+CHARACTERISE_REVOLUTIONS = 2
 CHECK_REVOLUTIONS = 3
 XTRTOL = 7
 MAX_STEP = 50e-12
@@ -36,7 +36,7 @@ AIM_GAP_ELEMENTS = 4
 
 # Revolution periods used only to lay out the register writes of the characterisation and check runs.
 # They sit above the ring's measured periods, and a run that ends up with too few revolutions fails.
-REVOLUTION_ESTIMATE = {"tt": 2.4e-9, "ss_cold": 4.0e-9, "ss_hot": 4.0e-9, "ff_cold": 1.6e-9, "ff_hot": 1.7e-9}
+REVOLUTION_ESTIMATE = {"tt": 2.3e-9, "ss_cold": 3.8e-9, "ss_hot": 3.6e-9, "ff_cold": 1.45e-9, "ff_hot": 1.55e-9}
 REVOLUTION_DEFAULT = 4.5e-9
 
 STAGE_ELEMENTS = [stage if stage <= 8 else stage + 1 for stage in range(1, 17)]
@@ -496,9 +496,10 @@ def measure_final(setting, name, table, config):
     if not (len(stops) and len(starts) > 1):
         raise BenchError(f"{name}: the race did not end and restart within {WINDOW[1] + 5} revolutions")
     start, stop = starts[0], stops[0]
-    published = published_count(time, bits, valid, vdd, stop)
+    # RANDOM_VALID rises on the CLK edge that lowers START
+    published = published_count(time, bits, valid, vdd, start)
     if published is None:
-        raise BenchError(f"{name}: no RANDOM_VALID after START fell")
+        raise BenchError(f"{name}: no RANDOM_VALID after START rose")
     count, valid_time = published
     tap = column(table, RING_NODES[4])
     cycles = waveform.cycles(time, tap, vdd, start, stop)
@@ -514,10 +515,25 @@ def measure_final(setting, name, table, config):
                                     for node in COUNTER_NODES for direction in (+1, -1)])
     counter_edges = counter_edges[(counter_edges > start) & (counter_edges < stop)]
     capture = clock_rises[clock_rises > counter_edges.max()][0]
+    ripple_captures = captures_in_ripples(rises[(rises > start) & (rises < stop)], counter_edges, clock_rises)
     return {"name": name, "config": config, "count": count, "cycles": cycles, "narrowing": narrowing,
             "frequency": frequency, "last_edge": last_edge, "restart": restart,
             "phase": clock_rises[clock_rises > last_edge][0] - last_edge, "capture_to_start": restart - capture,
-            "direct": restart - last_edge, "published": valid_time}
+            "direct": restart - last_edge, "published": valid_time, "ripple_captures": ripple_captures}
+
+
+def captures_in_ripples(tap_rises, counter_edges, clock_rises):
+    """CLK rises that fall between the first and last counter edge of a ripple through two bits or more.
+
+    Such a capture reads the count while it settles, which the stop rule must not take for a stopped
+    counter."""
+    inside = 0
+    bounds = np.append(tap_rises, np.inf)
+    for begin, end in zip(bounds[:-1], bounds[1:]):
+        edges = counter_edges[(counter_edges > begin) & (counter_edges < end)]
+        if len(edges) >= 2:
+            inside += int(np.sum((clock_rises > edges.min()) & (clock_rises < edges.max())))
+    return inside
 
 
 def prepare(setting):
@@ -598,7 +614,8 @@ def main():
     for result in results:
         print(f"# {result['name']}: configuration 0x{result['config']:08x}, COUNT {result['count']}, "
               f"cycles {result['cycles']}, narrowing {result['narrowing']} phase, ring {result['frequency'] * 1e-6:.1f} MHz, "
-              f"overhead {result['direct'] * 1e9:.2f} ns with the CLK edge {result['phase'] * 1e9:.2f} ns after the last edge")
+              f"overhead {result['direct'] * 1e9:.2f} ns with the CLK edge {result['phase'] * 1e9:.2f} ns after the last edge, "
+              f"{result['ripple_captures']} captures inside a ripple")
     if {result["narrowing"] for result in results} != {"high", "low"}:
         raise BenchError("the two races do not narrow opposite tap phases")
     slowest = min(result["frequency"] for result in results)

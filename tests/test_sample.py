@@ -288,3 +288,11 @@ def test_re_aim_keeps_the_sign_of_delta():
         (fall if element % 2 else rise)[1:, element] += 30e-12
     with pytest.raises(sample.BenchError):
         sample.re_aim(fall, rise, 0, 10e-12, 80, 2 * DELAY)
+
+
+def test_captures_inside_a_ripple_are_counted():
+    tap = np.array([1e-9, 4e-9, 7e-9])
+    # bit 0 alone after the first rise, a two-bit ripple from 4.2 ns to 4.6 ns after the second
+    counter = np.array([1.2e-9, 4.2e-9, 4.6e-9, 7.2e-9])
+    assert sample.captures_in_ripples(tap, counter, np.array([1.25e-9, 4.4e-9])) == 1
+    assert sample.captures_in_ripples(tap, counter, np.array([1.25e-9, 4.7e-9])) == 0
