@@ -24,15 +24,21 @@ WINDOW = (30, 100)
 CANDIDATES = 20000
 SETTLE_PERIOD = 0.4e-9
 CHARACTERISE_REVOLUTIONS = 2
-CHECK_REVOLUTIONS = 3
+CHECK_PHASES = 4
+CHECK_REVOLUTIONS = CHECK_PHASES + 1
 XTRTOL = 7
 MAX_STEP = 50e-12
 RING_FLOOR = 200e6
 
 # The shrinking phase loses more than Delta a revolution in its last revolutions, so a race ends about where
-# the linear prediction puts the phase at four element delays, not at the two of the collapse gap itself
-# (first-cut races at tt: 35 and 34 cycles against 46 predicted from two element delays).
-AIM_GAP_ELEMENTS = 4
+# the linear prediction puts the phase at four and a half element delays, not at the two of the collapse gap
+# itself (fitted to the four final races at tt of the power-gated ring, 32 to 70 cycles).
+AIM_GAP_ELEMENTS = 4.5
+
+# A configuration picked from many for its predicted Delta tends to have a smaller one, because the pick
+# favours the configurations whose prediction errs upward (measured against predicted Delta: 0.42 to 0.89 in
+# the first eight checks at tt). The first pick is aimed this much shorter to make up for it.
+PICK_SHRINK = 0.7
 
 # Revolution periods used only to lay out the register writes of the characterisation and check runs.
 # They sit above the ring's measured periods, and a run that ends up with too few revolutions fails.
@@ -418,30 +424,29 @@ def candidates(setting, fall, rise, collapse_gap):
 
 def aim(found, sign, target, exclude=()):
     """The configuration of one sign of Delta whose predicted cycles lie nearest the target."""
-    pool = [item for item in found if np.sign(item[2]) == sign and item[1] not in exclude
-            and WINDOW[0] <= item[0] <= WINDOW[1]]
+    pool = [item for item in found if np.sign(item[2]) == sign and item[1] not in exclude]
     if not pool:
-        raise BenchError(f"no configuration with Delta of sign {sign:+d} is predicted within {WINDOW[0]} to {WINDOW[1]} cycles")
+        raise BenchError(f"no configuration with Delta of sign {sign:+d} among the candidates")
     return min(pool, key=lambda item: abs(item[0] - target))
 
 
 def measure_check(time, tap, vdd, start, stop, collapse_gap):
     """Delta and predicted cycles of a race from its first revolutions at the tap.
 
-    The high and low phases change by +Delta and -Delta a revolution. The phase that shrinks reaches the
-    collapse gap after (phase - gap) / |Delta| more cycles."""
+    The high and low phases change by +Delta and -Delta a revolution. The first phase of each kind carries the
+    launch and is left out. The phase that shrinks reaches the gap after (phase - gap) / |Delta| more cycles."""
     high, low = waveform.tap_phases(time, tap, vdd, start, stop)
     count = min(len(high), len(low))
-    if count < 3:
-        raise MeasureError(f"{count} whole tap periods in a check race, 3 needed")
-    index = np.arange(count)
-    slope_high = np.polyfit(index, high[:count], 1)[0]
-    slope_low = np.polyfit(index, low[:count], 1)[0]
+    if count < CHECK_PHASES + 1:
+        raise MeasureError(f"{count} whole tap periods in a check race, {CHECK_PHASES + 1} needed")
+    index = np.arange(1, CHECK_PHASES + 1)
+    slope_high = np.polyfit(index, high[index], 1)[0]
+    slope_low = np.polyfit(index, low[index], 1)[0]
     delta = (slope_high - slope_low) / 2
     if delta == 0:
         return delta, np.inf
     # phase k of either kind belongs to the (k+1)th rise, counted while the phase outlasts the gap
-    shrinking = low if delta > 0 else high
+    shrinking = (low if delta > 0 else high)[:CHECK_PHASES + 1]
     return delta, len(shrinking) + max(shrinking[-1] - collapse_gap, 0) / abs(delta)
 
 
@@ -543,7 +548,7 @@ def prepare(setting):
 
 def pick_pair(setting, fall, rise, collapse_gap):
     found = candidates(setting, fall, rise, collapse_gap)
-    return [aim(found, sign, AIM) for sign in (+1, -1)]
+    return [aim(found, sign, AIM * PICK_SHRINK) for sign in (+1, -1)]
 
 
 def neighbours(config):

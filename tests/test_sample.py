@@ -256,17 +256,18 @@ def tap_wave(high_phases, low_phases, start):
 @pytest.mark.parametrize("sign", [+1, -1])
 def test_check_measures_delta_and_its_sign(sign):
     delta = 20e-12
-    high = [1000e-12 + sign * delta * k for k in range(4)]
-    low = [1000e-12 - sign * delta * k for k in range(4)]
+    # the first phases carry a launch step that the check leaves out
+    high = [1000e-12 + sign * (delta * k + 60e-12 * (k > 0)) for k in range(6)]
+    low = [1000e-12 - sign * (delta * k + 60e-12 * (k > 0)) for k in range(6)]
     time, tap = tap_wave(high, low, 1e-9)
     measured, cycles = sample.measure_check(time, tap, VDD, 0.5e-9, time[-1], 200e-12)
     assert measured == pytest.approx(sign * delta, rel=0.02)
-    # the fourth shrinking phase, 940 ps, has 740 ps to go at 20 ps a cycle
-    assert cycles == pytest.approx(4 + 740e-12 / delta, rel=0.02)
+    # the fifth shrinking phase, 860 ps, has 660 ps to go at 20 ps a cycle
+    assert cycles == pytest.approx(5 + 660e-12 / delta, rel=0.02)
 
 
-def test_check_needs_three_periods():
-    time, tap = tap_wave([1000e-12] * 2, [1000e-12] * 2, 1e-9)
+def test_check_needs_five_periods():
+    time, tap = tap_wave([1000e-12] * 5, [1000e-12] * 5, 1e-9)
     with pytest.raises(MeasureError):
         sample.measure_check(time, tap, VDD, 0.5e-9, time[-1], 200e-12)
 
