@@ -29,7 +29,7 @@ stage:
 	signoff sim $(CONFIG) stage --corner ss_hot
 
 pulse:
-	signoff sim $(CONFIG) pulse --corner ss_hot,ff_cold
+	signoff sim $(CONFIG) pulse --corner ss_hot,ff_cold --at sweep=1
 
 signoff: rtl
 	signoff run $(CONFIG) -j $(JOBS)

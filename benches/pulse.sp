@@ -1,33 +1,40 @@
-pulse-width sweep of tap buffer and counter
+tap pulses through ring stages into the tap buffer and counter, and count retention
 
 .include ../cells/auroraring_stage.spice
 .include ../cells/auroraring_tapbuf.spice
 .include ../cells/auroraring_counter.spice
 
-.param width=300p rest=0 peak=1 pulses=5 period=1.2n first=1.5n
+* sweep=1 adds the pulse-width sweep to the retention run
+.param sweep=0
+.param width=1 rest=0 peak=1 pulses=1 period=1 first=1 hold=0 hold_start=1
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
+vsweep sweep_flag 0 {sweep}
 
-* pulse train through a real driver
-* A kit inverter into a ring node has about the budgeted element delay at ss_hot, so two of them
-* stand for elements 2 and 3 and the tap node sees ring edges. rest=1 peak=0 turns the train
-* into short low phases.
-vtrain train_source 0 pulse({rest*vdd} {peak*vdd} {first} 30p 30p {width} {period} {pulses})
+* pulse train through a real driver and stages 3 and 4
+* The train passes two ring stages, so the tap node sees ring edges and a pulse narrows as it would
+* in the ring. rest=1 peak=0 turns the train into short low phases. The slow wave after the train
+* stops the tap for 44 ns at a time, at both levels and with both states of bit 0.
+vtrain train_source train_slow pulse({rest*vdd} {peak*vdd} {first} 30p 30p {width} {period} {pulses})
+vslow train_slow 0 pulse(0 {hold*vdd} {hold_start} 30p 30p 44n 88n 2)
 xrtrain train_source train vss rppd w=0.5u l=2u
-xdrive3 n3 train vdd vss sg13g2_inv_1
-xdrive4 n4 n3 vdd vss sg13g2_inv_1
+xdrive n2 train vdd vss sg13g2_buf_1
 xwire_train train vss cparasitic c=0.5f
-xwire_n3 n3 vss cparasitic c=1f
-xnext_n3 n3 vss cparasitic c=5f  $ stands for the rest of a ring node
+xwire_n2 n2 vss cparasitic c=2f
 
-* stage 5 loads the tap node
+* stages 3 to 6 around the tap node
 xrcfg cfg_low vss vss rppd w=0.5u l=2u
 xwire_cfg cfg_low vss cparasitic c=0.5f
+xstage3 n2 n3 cfg_low cfg_low vdd vss auroraring_stage
+xstage4 n3 n4 cfg_low cfg_low vdd vss auroraring_stage
 xstage5 n4 n5 cfg_low cfg_low vdd vss auroraring_stage
+xstage6 n5 n6 cfg_low cfg_low vdd vss auroraring_stage
+xwire_n3 n3 vss cparasitic c=2f
 xwire_n4 n4 vss cparasitic c=2f
-xwire_n5 n5 vss cparasitic c=1f
-xnext_n5 n5 vss cparasitic c=3f  $ stands for the input of stage 6
+xwire_n5 n5 vss cparasitic c=2f
+xwire_n6 n6 vss cparasitic c=2f
+xnext_n6 n6 vss cparasitic c=15f  $ stands for the input of stage 7
 
 * tap buffer and counter
 xtap n4 tap vdd vss auroraring_tapbuf
@@ -63,26 +70,114 @@ xwire_reset cnt_rst_n vss cparasitic c=5f
 
 .control
 set num_threads=1
-save v(vdd) v(n4) v(n5) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(xcounter.xbit0.z)
+save v(vdd) v(sweep_flag) v(n3) v(n4) v(n5) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)
++ v(xcounter.xbit0.z)
 
-* sweep settings
 let pulses = 5
 let period = 1.2n
 let first = 1.5n
-let widest = 300p
-let shrink = 0.7
-let bisections = 4
+let widest = 500p
 alterparam pulses = $&pulses
 alterparam period = $&period
 alterparam first = $&first
 
 * results, kept in the const plot across runs
+let sweeping = 0
+let runs = 0
+let hold_errors = 0
+let hold_droop_mv = 0
+let stage_delay_ps = 0
+let phase_budget_ps = 0
 let min_high_ps = 0
 let min_low_ps = 0
 let missed_high_ps = 0
 let missed_low_ps = 0
-let runs = 0
+let passed_missed = 0
+
+* retention run
+* Five wide pulses leave the count at 5 with the tap low. The slow wave then holds it high (6), low
+* (6) and high (7), each for 44 ns.
+let hold_start = first + pulses*period + 44n
+let stop = hold_start + 132n
+alterparam width = $&widest
+alterparam rest = 0
+alterparam peak = 1
+alterparam hold = 1
+alterparam hold_start = $&hold_start
+reset
+tran 5p $&stop 0 50p
+let runs = 1
+
+let supply = v(vdd)[0]
+let half = 0.5*supply
+let sweeping = v(sweep_flag)[0] gt 0.5
+
+* stage 4 delay into the tap node, from the first pulse
+meas tran stage_rise trig v(n3) val=$&half fall=1 targ v(n4) val=$&half rise=1
+meas tran stage_fall trig v(n3) val=$&half rise=1 targ v(n4) val=$&half fall=1
+let stage_delay_ps = 0.5*(stage_rise + stage_fall)*1e12
+let phase_budget_ps = 2*stage_delay_ps/1.3
+
+let count = 0*time
+let i = 0
+while i lt 9
+  let count = count + (v(q$&i) gt half)*2^i
+  let i = i + 1
+end
+
+* each stop from 3 ns after its edge at the source, with its count and the level of bit 0
+let window = 0
+while window lt 4
+  if window eq 0
+    let opens = first + pulses*period + 1.5n
+    let expected = pulses
+  else
+    let opens = hold_start + (window - 1)*44n + 3n
+    let expected = pulses + 1 + floor(window/3)
+  end
+  let closes = hold_start + window*44n
+  let inside = (time ge opens)*(time le closes)
+  let wrong = vecmax(inside*(count ne expected))
+  let hold_errors = hold_errors + wrong
+  let held_ns = (closes - opens)*1e9
+  echo "stop $&window: count $&expected expected for $&held_ns ns, wrong $&wrong"
+
+  * worst distance from the rail of the state node and of bit 0
+  let state = expected - 2*floor(expected/2)
+  let z_high = vecmax(v(xcounter.xbit0.z)*inside)
+  let z_low = vecmin(v(xcounter.xbit0.z) + 10*(1 - inside))
+  let q_high = vecmax(v(q0)*inside)
+  let q_low = vecmin(v(q0) + 10*(1 - inside))
+  if state eq 1
+    let droop = z_high
+    if supply - q_low gt droop
+      let droop = supply - q_low
+    end
+  else
+    let droop = q_high
+    if supply - z_low gt droop
+      let droop = supply - z_low
+    end
+  end
+  if droop*1e3 gt hold_droop_mv
+    let hold_droop_mv = droop*1e3
+  end
+  let window = window + 1
+end
+
+set run = $curplot
+setplot const
+destroy $run
+print hold_errors hold_droop_mv stage_delay_ps phase_budget_ps
+
+* width sweep
+alterparam hold = 0
+let shrink = 0.8
+let bisections = 5
 let polarity = 0
+if sweeping eq 0
+  let polarity = 2
+end
 
 while polarity lt 2
   if polarity eq 0
@@ -113,21 +208,21 @@ while polarity lt 2
     end
     alterparam width = $&width
     reset
-    let stop = first + (pulses - 1)*period + width + 1.2n
+    let stop = first + pulses*period + 1.5n
     tran 5p $&stop 0 10p
     let runs = runs + 1
 
     * crossings at the tap node and pulses passed on by stage 5
+    * A mean times a length is not an exact integer, so each tally is rounded before it is compared.
     let half = 0.5*v(vdd)[0]
-    let last = length(v(vdd)) - 1
+    let last = length(time) - 1
     let above = v(n4) gt half
     let edges = above[1,last] - above[0,last-1]
-    let rises = 0.5*mean(abs(edges) + edges)*last
-    let falls = 0.5*mean(abs(edges) - edges)*last
+    let rises = floor(0.5*mean(abs(edges) + edges)*last + 0.5)
+    let falls = floor(0.5*mean(abs(edges) - edges)*last + 0.5)
     let above = v(n5) gt half
-    let passed = 0.5*mean(abs(above[1,last] - above[0,last-1]))*last
+    let passed = floor(0.5*mean(abs(above[1,last] - above[0,last-1]))*last + 0.5)
 
-    * counter value
     let count = 0
     let i = 0
     while i lt 9
@@ -155,6 +250,9 @@ while polarity lt 2
     echo "polarity $&polarity: source $&width_ps ps, tap node phase $&phase_ps ps, crossings $&rises, count $&count, passed by stage 5 $&passed"
 
     let counted = (rises eq pulses) and (count eq pulses)
+    if (passed eq pulses) and (count ne pulses)
+      let passed_missed = passed_missed + 1
+    end
     if counted
       let pass_width = width
       let pass_phase = phase
@@ -189,72 +287,10 @@ while polarity lt 2
   let polarity = polarity + 1
 end
 
-* retention with the tap stopped, both states of bit 0 and both clock levels
-let hold_errors = 0
-let hold_droop_mv = 0
-let hold_case = 0
-while hold_case lt 4
-  let hold_pulses = pulses + (hold_case gt 1)
-  if hold_case - 2*floor(hold_case/2) eq 0
-    alterparam rest = 0
-    alterparam peak = 1
-  else
-    alterparam rest = 1
-    alterparam peak = 0
-  end
-  alterparam pulses = $&hold_pulses
-  alterparam width = $&widest
-  reset
-  let settled_at = first + (hold_pulses - 1)*period + widest + 1.5n
-  let stop = settled_at + 40n
-  tran 5p $&stop 0 50p
-  let runs = runs + 1
-
-  let supply = v(vdd)[0]
-  let half = 0.5*supply
-  let last = length(v(vdd)) - 1
-  let window = time ge settled_at
-  let start = length(time) - mean(window)*length(time)
-  let before = 0
-  let after = 0
-  let i = 0
-  while i lt 9
-    let before = before + (v(q$&i)[start] gt half)*2^i
-    let after = after + (v(q$&i)[last] gt half)*2^i
-    let i = i + 1
-  end
-
-  * worst distance from the rail of the state node and of bit 0
-  let state = hold_pulses - 2*floor(hold_pulses/2)
-  let z_high = vecmax(v(xcounter.xbit0.z)*window)
-  let z_low = vecmin(v(xcounter.xbit0.z) + 10*(1 - window))
-  let q_high = vecmax(v(q0)*window)
-  let q_low = vecmin(v(q0) + 10*(1 - window))
-  if state eq 1
-    let droop = z_high
-    if supply - q_low gt droop
-      let droop = supply - q_low
-    end
-  else
-    let droop = q_high
-    if supply - z_low gt droop
-      let droop = supply - z_low
-    end
-  end
-  if droop*1e3 gt hold_droop_mv
-    let hold_droop_mv = droop*1e3
-  end
-  let hold_errors = hold_errors + (before ne hold_pulses) + (after ne before)
-  echo "hold case $&hold_case: count $&before after the train, $&after after 40 ns"
-
-  set run = $curplot
-  setplot const
-  destroy $run
-  let hold_case = hold_case + 1
+if sweeping
+  print min_high_ps min_low_ps missed_high_ps missed_low_ps passed_missed
 end
-
-print min_high_ps min_low_ps missed_high_ps missed_low_ps
-print hold_errors hold_droop_mv runs
+print runs
 .endc
 
 .end
