@@ -36,7 +36,7 @@ floor:
 	signoff sim $(DESIGN) floor --corner tt,ss_cold,ss_hot -j $(JOBS) --out build/floor
 
 pulse:
-	signoff sim $(CONFIG) pulse --corner ss_hot,ff_cold
+	signoff sim $(CONFIG) pulse --corner ss_hot,ff_cold --at sweep=1
 
 # ripple delays into the synchronizer, its transfer, and the flop's metastability
 synchronizer:
