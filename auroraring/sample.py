@@ -23,6 +23,7 @@ RE_AIM = (33, 60)
 WINDOW = (30, 100)
 CANDIDATES = 20000
 SETTLE_PERIOD = 0.4e-9
+SETTLE_PRESET = 250
 CHARACTERISE_REVOLUTIONS = 2
 CHECK_PHASES = 4
 CHECK_REVOLUTIONS = CHECK_PHASES + 1
@@ -40,9 +41,10 @@ AIM_GAP_ELEMENTS = 4.5
 # the first eight checks at tt). The first pick is aimed this much shorter to make up for it.
 PICK_SHRINK = 0.7
 
-# Revolution periods used only to lay out the register writes of the characterisation and check runs.
-# They sit above the ring's measured periods, and a run that ends up with too few revolutions fails.
-REVOLUTION_ESTIMATE = {"tt": 2.3e-9, "ss_cold": 3.8e-9, "ss_hot": 3.6e-9, "ff_cold": 1.45e-9, "ff_hot": 1.55e-9}
+# Revolution periods used only to lay out the register writes of the characterisation and check runs, from
+# the sample bench's nominal runs (tt, ss_cold, ff_cold) and the race bench scaled alike (ss_hot, ff_hot).
+# A run whose races end up with too few revolutions fails.
+REVOLUTION_ESTIMATE = {"tt": 2.13e-9, "ss_cold": 3.54e-9, "ss_hot": 3.42e-9, "ff_cold": 1.37e-9, "ff_hot": 1.48e-9}
 REVOLUTION_DEFAULT = 4.5e-9
 
 STAGE_ELEMENTS = [stage if stage <= 8 else stage + 1 for stage in range(1, 17)]
@@ -269,9 +271,20 @@ def column(table, node):
     return table[key]
 
 
+def preset_lines(count):
+    """.ic lines that start the counter at count: bit 0 on the TSPC state node, each ripple bit on both nodes of
+    the kit flop's slave latch. They name the flop's internal nets, so they hold for the schematic only."""
+    lines = [f".ic v(xcounter.xbit0.z)={{vdd*{1 - (count & 1)}}}"]
+    for bit in range(1, 9):
+        value = count >> bit & 1
+        lines.append(f".ic v(xcounter.xbit{bit}.net5)={{vdd*{value}}} v(xcounter.xbit{bit}.net2)={{vdd*{1 - value}}}")
+    return "\n".join(lines)
+
+
 def settle_deck(setting):
-    """The counter alone, stepped to 256 by a tap-like clock, to time the 255-to-256 ripple."""
+    """The counter alone, preset near 255 and stepped to 256 by a tap-like clock, to time the 255-to-256 ripple."""
     bits = " ".join(f"q{bit}" for bit in range(9))
+    edges = 256 - SETTLE_PRESET
     # D input of the first synchronizer flop, 1.55 fF in the kit's typical Liberty
     loads = "\n".join(f"xload{bit} q{bit} 0 cparasitic c=1.6f" for bit in range(9))
     return f"""* counter settling at {setting.corner}
@@ -281,24 +294,31 @@ def settle_deck(setting):
 
 vdd vdd 0 {{vdd}}
 vdrive drive 0 {{vdd}}
-vreset reset_source 0 pwl(0 0 2n 0 2.05n {{vdd}})
+vreset reset_source 0 {{vdd}}
 xreset rst_n reset_source drive 0 sg13g2_buf_1
-vring ring_source 0 pulse({{vdd}} 0 5n 60p 60p {SETTLE_PERIOD / 2 - 60e-12:.4e} {SETTLE_PERIOD:.4e} 256)
+vring ring_source 0 pulse({{vdd}} 0 2n 60p 60p {SETTLE_PERIOD / 2 - 60e-12:.4e} {SETTLE_PERIOD:.4e} {edges})
 xring ring_node ring_source drive 0 sg13g2_inv_1
 xtap ring_node tap vdd 0 auroraring_tapbuf
 xcounter tap rst_n {bits} vdd 0 auroraring_counter
 {loads}
+
+* counter preset, so that the run holds a few edges and not 256
+{preset_lines(SETTLE_PRESET)}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(tap) {" ".join(f"v(q{bit})" for bit in range(9))}
-tran 10p {5e-9 + 256 * SETTLE_PERIOD + 8e-9:.4e} 0 25p
+tran 10p {2e-9 + edges * SETTLE_PERIOD + 8e-9:.4e} 0 25p
 wrdata settle.txt v(tap) {" ".join(f"v(q{bit})" for bit in range(9))}
 .endc
 .end
 """
+
+
+def counter_value(time, table, at, vdd):
+    return sum(int(np.interp(at, time, column(table, f"q{bit}")) > vdd / 2) << bit for bit in range(9))
 
 
 def settle_time(setting):
@@ -307,17 +327,19 @@ def settle_time(setting):
     (folder / "settle.sp").write_text(settle_deck(setting))
     table = run_ngspice(setting, "settle", folder, "settle")
     time, vdd = table["time"], setting.vdd
+    edges = 256 - SETTLE_PRESET
     rises = waveform.crossings(time, column(table, "tap"), vdd / 2, +1)
-    if len(rises) != 256:
-        raise BenchError(f"the settling run gave {len(rises)} tap edges, not 256")
+    if len(rises) != edges:
+        raise BenchError(f"the settling run gave {len(rises)} tap edges, not {edges}")
     last_edge = rises[-1]
-    final = [np.interp(time[-1], time, column(table, f"q{bit}")) > vdd / 2 for bit in range(9)]
-    if final != [False] * 8 + [True]:
-        raise BenchError(f"the counter holds {sum(int(b) << i for i, b in enumerate(final))} after 256 edges, not 256")
+    for at, expected in ((1.5e-9, SETTLE_PRESET), (last_edge - 0.05e-9, 255), (time[-1], 256)):
+        found = counter_value(time, table, at, vdd)
+        if found != expected:
+            raise BenchError(f"the settling run's counter holds {found} at {at * 1e9:.2f} ns, not {expected}")
     settled = waveform.crossings(time, column(table, "q8"), vdd / 2, +1)
     settled = settled[settled > last_edge]
     if not len(settled):
-        raise BenchError("bit 8 did not rise after the 256th edge")
+        raise BenchError("bit 8 did not rise after the last edge")
     return settled[0] - last_edge
 
 
@@ -450,9 +472,14 @@ def measure_check(time, tap, vdd, start, stop, collapse_gap):
     return delta, len(shrinking) + max(shrinking[-1] - collapse_gap, 0) / abs(delta)
 
 
+def race_length(needed):
+    """CLK periods of START high for a race that must run for a time, with 0.6 ns for the launch and bridges."""
+    return int(np.ceil((needed + 0.6e-9) / CLK_PERIOD))
+
+
 def characterise(setting):
     """Fall and rise delays of every element with every stage on inverter k, k = 0 to 3, in one run."""
-    race_edges = int(np.ceil((CHARACTERISE_REVOLUTIONS + 0.6) * setting.revolution_estimate / CLK_PERIOD))
+    race_edges = race_length(CHARACTERISE_REVOLUTIONS * setting.revolution_estimate)
     configs = [int(f"{choice:02b}" * 16, 2) for choice in range(4)]
     writes, last = race_writes(configs, race_edges)
     table = simulate(setting, "characterise", clock_edge(last) + 1e-9, writes)
@@ -471,7 +498,8 @@ def characterise(setting):
 
 def check(setting, name, picks, collapse_gap):
     """Each picked configuration raced for a few revolutions in one run, giving its measured Delta and cycles."""
-    race_edges = int(np.ceil((CHECK_REVOLUTIONS + 0.6) * setting.revolution_estimate / CLK_PERIOD))
+    # the last high phase used ends about 0.3 of a revolution after the last whole revolution
+    race_edges = race_length((CHECK_REVOLUTIONS + 0.3) * setting.revolution_estimate)
     writes, last = race_writes([config for _, config, _ in picks], race_edges)
     table = simulate(setting, name, clock_edge(last) + 1e-9, writes)
     spans = race_spans(table, setting.vdd, len(picks))

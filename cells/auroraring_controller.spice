@@ -49,90 +49,92 @@ alogic
 + reg_wdata15 reg_wdata14 reg_wdata13 reg_wdata12 reg_wdata11 reg_wdata10 reg_wdata9 reg_wdata8 reg_wdata7 reg_wdata6 reg_wdata5 reg_wdata4 reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0]
 + [start_d cnt_rst_n_d random_valid_d alert_d fail_d block_ok_d ready_d random2_d random1_d random0_d
 + count8_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d
-+ cfg31_d cfg30_d cfg29_d cfg28_d cfg27_d cfg26_d cfg25_d cfg24_d cfg23_d cfg22_d cfg21_d cfg20_d cfg19_d cfg18_d cfg17_d cfg16_d
-+ cfg15_d cfg14_d cfg13_d cfg12_d cfg11_d cfg10_d cfg9_d cfg8_d cfg7_d cfg6_d cfg5_d cfg4_d cfg3_d cfg2_d cfg1_d cfg0_d]
++ cfg31_n_d cfg30_n_d cfg29_n_d cfg28_n_d cfg27_n_d cfg26_n_d cfg25_n_d cfg24_n_d cfg23_n_d cfg22_n_d cfg21_n_d cfg20_n_d cfg19_n_d cfg18_n_d cfg17_n_d cfg16_n_d
++ cfg15_n_d cfg14_n_d cfg13_n_d cfg12_n_d cfg11_n_d cfg10_n_d cfg9_n_d cfg8_n_d cfg7_n_d cfg6_n_d cfg5_n_d cfg4_n_d cfg3_n_d cfg2_n_d cfg1_n_d cfg0_n_d]
 + controller
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/auroraring_cosim.vvp"] delay=50p
 
 * digital to analog, then drivers
 adrive
-+ [start_d cnt_rst_n_d cfg0_d cfg1_d cfg2_d cfg3_d cfg4_d cfg5_d cfg6_d cfg7_d cfg8_d cfg9_d
-+ cfg10_d cfg11_d cfg12_d cfg13_d cfg14_d cfg15_d cfg16_d cfg17_d cfg18_d cfg19_d cfg20_d cfg21_d
-+ cfg22_d cfg23_d cfg24_d cfg25_d cfg26_d cfg27_d cfg28_d cfg29_d cfg30_d cfg31_d]
-+ [start_a cnt_rst_n_a cfg0_a cfg1_a cfg2_a cfg3_a cfg4_a cfg5_a cfg6_a cfg7_a cfg8_a cfg9_a
-+ cfg10_a cfg11_a cfg12_a cfg13_a cfg14_a cfg15_a cfg16_a cfg17_a cfg18_a cfg19_a cfg20_a cfg21_a
-+ cfg22_a cfg23_a cfg24_a cfg25_a cfg26_a cfg27_a cfg28_a cfg29_a cfg30_a cfg31_a]
++ [start_d cnt_rst_n_d cfg0_n_d cfg1_n_d cfg2_n_d cfg3_n_d cfg4_n_d cfg5_n_d cfg6_n_d cfg7_n_d cfg8_n_d cfg9_n_d
++ cfg10_n_d cfg11_n_d cfg12_n_d cfg13_n_d cfg14_n_d cfg15_n_d cfg16_n_d cfg17_n_d cfg18_n_d cfg19_n_d cfg20_n_d cfg21_n_d
++ cfg22_n_d cfg23_n_d cfg24_n_d cfg25_n_d cfg26_n_d cfg27_n_d cfg28_n_d cfg29_n_d cfg30_n_d cfg31_n_d]
++ [start_a cnt_rst_n_a cfg0_n_a cfg1_n_a cfg2_n_a cfg3_n_a cfg4_n_a cfg5_n_a cfg6_n_a cfg7_n_a cfg8_n_a cfg9_n_a
++ cfg10_n_a cfg11_n_a cfg12_n_a cfg13_n_a cfg14_n_a cfg15_n_a cfg16_n_a cfg17_n_a cfg18_n_a cfg19_n_a cfg20_n_a cfg21_n_a
++ cfg22_n_a cfg23_n_a cfg24_n_a cfg25_n_a cfg26_n_a cfg27_n_a cfg28_n_a cfg29_n_a cfg30_n_a cfg31_n_a]
 + dac_drive
 .model dac_drive dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=80p t_fall=80p
 xwire_start_a start_a vss cparasitic c=1f
 xwire_cnt_rst_n_a cnt_rst_n_a vss cparasitic c=1f
-xwire_cfg0_a cfg0_a vss cparasitic c=1f
-xwire_cfg1_a cfg1_a vss cparasitic c=1f
-xwire_cfg2_a cfg2_a vss cparasitic c=1f
-xwire_cfg3_a cfg3_a vss cparasitic c=1f
-xwire_cfg4_a cfg4_a vss cparasitic c=1f
-xwire_cfg5_a cfg5_a vss cparasitic c=1f
-xwire_cfg6_a cfg6_a vss cparasitic c=1f
-xwire_cfg7_a cfg7_a vss cparasitic c=1f
-xwire_cfg8_a cfg8_a vss cparasitic c=1f
-xwire_cfg9_a cfg9_a vss cparasitic c=1f
-xwire_cfg10_a cfg10_a vss cparasitic c=1f
-xwire_cfg11_a cfg11_a vss cparasitic c=1f
-xwire_cfg12_a cfg12_a vss cparasitic c=1f
-xwire_cfg13_a cfg13_a vss cparasitic c=1f
-xwire_cfg14_a cfg14_a vss cparasitic c=1f
-xwire_cfg15_a cfg15_a vss cparasitic c=1f
-xwire_cfg16_a cfg16_a vss cparasitic c=1f
-xwire_cfg17_a cfg17_a vss cparasitic c=1f
-xwire_cfg18_a cfg18_a vss cparasitic c=1f
-xwire_cfg19_a cfg19_a vss cparasitic c=1f
-xwire_cfg20_a cfg20_a vss cparasitic c=1f
-xwire_cfg21_a cfg21_a vss cparasitic c=1f
-xwire_cfg22_a cfg22_a vss cparasitic c=1f
-xwire_cfg23_a cfg23_a vss cparasitic c=1f
-xwire_cfg24_a cfg24_a vss cparasitic c=1f
-xwire_cfg25_a cfg25_a vss cparasitic c=1f
-xwire_cfg26_a cfg26_a vss cparasitic c=1f
-xwire_cfg27_a cfg27_a vss cparasitic c=1f
-xwire_cfg28_a cfg28_a vss cparasitic c=1f
-xwire_cfg29_a cfg29_a vss cparasitic c=1f
-xwire_cfg30_a cfg30_a vss cparasitic c=1f
-xwire_cfg31_a cfg31_a vss cparasitic c=1f
+xwire_cfg0_n_a cfg0_n_a vss cparasitic c=1f
+xwire_cfg1_n_a cfg1_n_a vss cparasitic c=1f
+xwire_cfg2_n_a cfg2_n_a vss cparasitic c=1f
+xwire_cfg3_n_a cfg3_n_a vss cparasitic c=1f
+xwire_cfg4_n_a cfg4_n_a vss cparasitic c=1f
+xwire_cfg5_n_a cfg5_n_a vss cparasitic c=1f
+xwire_cfg6_n_a cfg6_n_a vss cparasitic c=1f
+xwire_cfg7_n_a cfg7_n_a vss cparasitic c=1f
+xwire_cfg8_n_a cfg8_n_a vss cparasitic c=1f
+xwire_cfg9_n_a cfg9_n_a vss cparasitic c=1f
+xwire_cfg10_n_a cfg10_n_a vss cparasitic c=1f
+xwire_cfg11_n_a cfg11_n_a vss cparasitic c=1f
+xwire_cfg12_n_a cfg12_n_a vss cparasitic c=1f
+xwire_cfg13_n_a cfg13_n_a vss cparasitic c=1f
+xwire_cfg14_n_a cfg14_n_a vss cparasitic c=1f
+xwire_cfg15_n_a cfg15_n_a vss cparasitic c=1f
+xwire_cfg16_n_a cfg16_n_a vss cparasitic c=1f
+xwire_cfg17_n_a cfg17_n_a vss cparasitic c=1f
+xwire_cfg18_n_a cfg18_n_a vss cparasitic c=1f
+xwire_cfg19_n_a cfg19_n_a vss cparasitic c=1f
+xwire_cfg20_n_a cfg20_n_a vss cparasitic c=1f
+xwire_cfg21_n_a cfg21_n_a vss cparasitic c=1f
+xwire_cfg22_n_a cfg22_n_a vss cparasitic c=1f
+xwire_cfg23_n_a cfg23_n_a vss cparasitic c=1f
+xwire_cfg24_n_a cfg24_n_a vss cparasitic c=1f
+xwire_cfg25_n_a cfg25_n_a vss cparasitic c=1f
+xwire_cfg26_n_a cfg26_n_a vss cparasitic c=1f
+xwire_cfg27_n_a cfg27_n_a vss cparasitic c=1f
+xwire_cfg28_n_a cfg28_n_a vss cparasitic c=1f
+xwire_cfg29_n_a cfg29_n_a vss cparasitic c=1f
+xwire_cfg30_n_a cfg30_n_a vss cparasitic c=1f
+xwire_cfg31_n_a cfg31_n_a vss cparasitic c=1f
 xout_start start start_a vdd vss sg13g2_buf_2
 * nine flip-flop resets and the tspc share this net
 xout_cnt_rst_n cnt_rst_n cnt_rst_n_a vdd vss sg13g2_buf_4
-xout_cfg0 cfg0 cfg0_a vdd vss sg13g2_buf_2
-xout_cfg1 cfg1 cfg1_a vdd vss sg13g2_buf_2
-xout_cfg2 cfg2 cfg2_a vdd vss sg13g2_buf_2
-xout_cfg3 cfg3 cfg3_a vdd vss sg13g2_buf_2
-xout_cfg4 cfg4 cfg4_a vdd vss sg13g2_buf_2
-xout_cfg5 cfg5 cfg5_a vdd vss sg13g2_buf_2
-xout_cfg6 cfg6 cfg6_a vdd vss sg13g2_buf_2
-xout_cfg7 cfg7 cfg7_a vdd vss sg13g2_buf_2
-xout_cfg8 cfg8 cfg8_a vdd vss sg13g2_buf_2
-xout_cfg9 cfg9 cfg9_a vdd vss sg13g2_buf_2
-xout_cfg10 cfg10 cfg10_a vdd vss sg13g2_buf_2
-xout_cfg11 cfg11 cfg11_a vdd vss sg13g2_buf_2
-xout_cfg12 cfg12 cfg12_a vdd vss sg13g2_buf_2
-xout_cfg13 cfg13 cfg13_a vdd vss sg13g2_buf_2
-xout_cfg14 cfg14 cfg14_a vdd vss sg13g2_buf_2
-xout_cfg15 cfg15 cfg15_a vdd vss sg13g2_buf_2
-xout_cfg16 cfg16 cfg16_a vdd vss sg13g2_buf_2
-xout_cfg17 cfg17 cfg17_a vdd vss sg13g2_buf_2
-xout_cfg18 cfg18 cfg18_a vdd vss sg13g2_buf_2
-xout_cfg19 cfg19 cfg19_a vdd vss sg13g2_buf_2
-xout_cfg20 cfg20 cfg20_a vdd vss sg13g2_buf_2
-xout_cfg21 cfg21 cfg21_a vdd vss sg13g2_buf_2
-xout_cfg22 cfg22 cfg22_a vdd vss sg13g2_buf_2
-xout_cfg23 cfg23 cfg23_a vdd vss sg13g2_buf_2
-xout_cfg24 cfg24 cfg24_a vdd vss sg13g2_buf_2
-xout_cfg25 cfg25 cfg25_a vdd vss sg13g2_buf_2
-xout_cfg26 cfg26 cfg26_a vdd vss sg13g2_buf_2
-xout_cfg27 cfg27 cfg27_a vdd vss sg13g2_buf_2
-xout_cfg28 cfg28 cfg28_a vdd vss sg13g2_buf_2
-xout_cfg29 cfg29 cfg29_a vdd vss sg13g2_buf_2
-xout_cfg30 cfg30 cfg30_a vdd vss sg13g2_buf_2
-xout_cfg31 cfg31 cfg31_a vdd vss sg13g2_buf_2
+* The controller hands over CFG inverted, and one inverter a bit restores it. CFG is static during a
+* race, and an inverter has half the devices of a buffer in every whole-circuit run.
+xout_cfg0 cfg0 cfg0_n_a vdd vss sg13g2_inv_1
+xout_cfg1 cfg1 cfg1_n_a vdd vss sg13g2_inv_1
+xout_cfg2 cfg2 cfg2_n_a vdd vss sg13g2_inv_1
+xout_cfg3 cfg3 cfg3_n_a vdd vss sg13g2_inv_1
+xout_cfg4 cfg4 cfg4_n_a vdd vss sg13g2_inv_1
+xout_cfg5 cfg5 cfg5_n_a vdd vss sg13g2_inv_1
+xout_cfg6 cfg6 cfg6_n_a vdd vss sg13g2_inv_1
+xout_cfg7 cfg7 cfg7_n_a vdd vss sg13g2_inv_1
+xout_cfg8 cfg8 cfg8_n_a vdd vss sg13g2_inv_1
+xout_cfg9 cfg9 cfg9_n_a vdd vss sg13g2_inv_1
+xout_cfg10 cfg10 cfg10_n_a vdd vss sg13g2_inv_1
+xout_cfg11 cfg11 cfg11_n_a vdd vss sg13g2_inv_1
+xout_cfg12 cfg12 cfg12_n_a vdd vss sg13g2_inv_1
+xout_cfg13 cfg13 cfg13_n_a vdd vss sg13g2_inv_1
+xout_cfg14 cfg14 cfg14_n_a vdd vss sg13g2_inv_1
+xout_cfg15 cfg15 cfg15_n_a vdd vss sg13g2_inv_1
+xout_cfg16 cfg16 cfg16_n_a vdd vss sg13g2_inv_1
+xout_cfg17 cfg17 cfg17_n_a vdd vss sg13g2_inv_1
+xout_cfg18 cfg18 cfg18_n_a vdd vss sg13g2_inv_1
+xout_cfg19 cfg19 cfg19_n_a vdd vss sg13g2_inv_1
+xout_cfg20 cfg20 cfg20_n_a vdd vss sg13g2_inv_1
+xout_cfg21 cfg21 cfg21_n_a vdd vss sg13g2_inv_1
+xout_cfg22 cfg22 cfg22_n_a vdd vss sg13g2_inv_1
+xout_cfg23 cfg23 cfg23_n_a vdd vss sg13g2_inv_1
+xout_cfg24 cfg24 cfg24_n_a vdd vss sg13g2_inv_1
+xout_cfg25 cfg25 cfg25_n_a vdd vss sg13g2_inv_1
+xout_cfg26 cfg26 cfg26_n_a vdd vss sg13g2_inv_1
+xout_cfg27 cfg27 cfg27_n_a vdd vss sg13g2_inv_1
+xout_cfg28 cfg28 cfg28_n_a vdd vss sg13g2_inv_1
+xout_cfg29 cfg29 cfg29_n_a vdd vss sg13g2_inv_1
+xout_cfg30 cfg30 cfg30_n_a vdd vss sg13g2_inv_1
+xout_cfg31 cfg31 cfg31_n_a vdd vss sg13g2_inv_1
 
 * monitor outputs for the bench
 amonitor

@@ -7,8 +7,10 @@ module auroraring_cosim (
     input  wire [13:0] in_control,
     input  wire [31:0] in_wdata,
     output wire [18:0] out_status,
-    output wire [31:0] out_cfg
+    output wire [31:0] out_cfg_n
 );
+
+  wire [31:0] cfg;
 
   wire       start;
   wire       cnt_rst_n;
@@ -29,7 +31,7 @@ module auroraring_cosim (
       .count_sync  (in_control[8:0]),
       .start       (start),
       .cnt_rst_n   (cnt_rst_n),
-      .cfg         (out_cfg),
+      .cfg         (cfg),
       .random      (random),
       .random_valid(random_valid),
       .count       (count),
@@ -40,5 +42,8 @@ module auroraring_cosim (
   );
 
   assign out_status = {start, cnt_rst_n, random_valid, alert, fail, block_ok, ready, random, count};
+
+  // the deck restores CFG through one kit inverter a bit, half the devices of a buffer
+  assign out_cfg_n = ~cfg;
 
 endmodule
