@@ -18,7 +18,8 @@ from .waveform import RING, MeasureError
 CLK_PERIOD = 5e-9
 CLK_FIRST_RISE = 2.5e-9
 RESET_RELEASE = 1e-9
-AIM = 40
+# aimed a little above 40 cycles, so a checked race whose check errs by a quarter stays above 30
+AIM = 44
 RE_AIM = (33, 60)
 WINDOW = (30, 100)
 CANDIDATES = 20000
@@ -36,10 +37,10 @@ RING_FLOOR = 200e6
 # itself (fitted to the four final races at tt of the power-gated ring, 32 to 70 cycles).
 AIM_GAP_ELEMENTS = 4.5
 
-# A configuration picked from many for its predicted Delta tends to have a smaller one, because the pick
-# favours the configurations whose prediction errs upward (measured against predicted Delta: 0.42 to 0.89 in
-# the first eight checks at tt). The first pick is aimed this much shorter to make up for it.
-PICK_SHRINK = 0.7
+# The characterisation predicts Delta of a configuration to within a factor of about 2 either way, because an
+# element's delay also depends on the inverter selected in the next stage. The check measures it, so the
+# bench checks two configurations of each sign and re-aims with two more where neither lands well.
+PICKS_PER_SIGN = 2
 
 # Revolution periods used only to lay out the register writes of the characterisation and check runs, from
 # the sample bench's nominal runs (tt, ss_cold, ff_cold) and the race bench scaled alike (ss_hot, ff_hot).
@@ -574,9 +575,27 @@ def prepare(setting):
     (setting.folder / "top.spice").write_text(flattened(setting.root / "cells/auroraring.spice") + "\n")
 
 
-def pick_pair(setting, fall, rise, collapse_gap):
+def first_picks(setting, fall, rise, collapse_gap):
+    """PICKS_PER_SIGN configurations of each sign of Delta predicted nearest AIM cycles."""
     found = candidates(setting, fall, rise, collapse_gap)
-    return [aim(found, sign, AIM * PICK_SHRINK) for sign in (+1, -1)]
+    picks = []
+    for sign in (+1, -1):
+        for _ in range(PICKS_PER_SIGN):
+            picks.append(aim(found, sign, AIM, exclude={config for _, config, _ in picks}))
+    return picks
+
+
+def distance(cycles):
+    """How far a checked race lands from the aim, on a scale where half and twice the aim are alike."""
+    return abs(np.log(max(cycles, 1e-3) / AIM))
+
+
+def best_checked(checked, sign):
+    """The checked configuration of one measured sign of Delta whose check lands nearest the aim."""
+    pool = [item for item in checked if np.sign(item["delta"]) == sign and np.isfinite(item["cycles"])]
+    if not pool:
+        raise BenchError(f"no checked configuration has a measured Delta of sign {sign:+d}")
+    return min(pool, key=lambda item: distance(item["cycles"]))
 
 
 def neighbours(config):
@@ -593,26 +612,35 @@ def neighbours(config):
                         yield changed & ~(3 << 2 * second) | second_choice << 2 * second
 
 
-def re_aim(fall, rise, config, measured_delta, measured_cycles, collapse_gap):
-    """A configuration near a checked one, aimed at AIM cycles from the checked race's own Delta.
+def re_aim(fall, rise, config, measured_delta, measured_cycles, collapse_gap, count=PICKS_PER_SIGN):
+    """Configurations near a checked one, aimed at AIM cycles from the checked race's own Delta.
 
-    The prediction of a whole configuration is off by the next-stage effects of every stage, but the change
-    of Delta from one or two changed stages is predicted far better. The cycles scale as 1/|Delta| from
-    the check, and the sign of Delta stays."""
+    The change of Delta from one or two changed stages is predicted from the characterisation, and added to
+    the checked race's Delta. The cycles scale as 1/|Delta| from the check, and the sign of Delta stays.
+    Returns the count best, nearest the aim first and fewer changed stages before more."""
     base, _ = predict(fall, rise, stage_choices(config), collapse_gap)
-    best = None
-    for changes, candidate in ((bin(config ^ other).count("1"), other) for other in neighbours(config)):
+    ranked = []
+    for candidate in neighbours(config):
         delta, _ = predict(fall, rise, stage_choices(candidate), collapse_gap)
         expected = measured_delta + delta - base
         if np.sign(expected) != np.sign(measured_delta):
             continue
         cycles = measured_cycles * abs(measured_delta) / abs(expected)
-        key = (abs(cycles - AIM), changes)
-        if best is None or key < best[0]:
-            best = (key, (cycles, candidate, expected))
-    if best is None:
+        ranked.append(((abs(cycles - AIM), bin(config ^ candidate).count("1")), (cycles, candidate, expected)))
+    if not ranked:
         raise BenchError(f"no configuration near 0x{config:08x} keeps the sign of its Delta")
-    return best[1]
+    ranked.sort(key=lambda item: item[0])
+    return [item[1] for item in ranked[:count]]
+
+
+def checked_races(setting, name, picks, collapse_gap):
+    measured = check(setting, name, picks, collapse_gap)
+    checked = []
+    for (predicted, config, delta), (measured_delta, cycles) in zip(picks, measured):
+        print(f"# {name} 0x{config:08x}: Delta {delta * 1e12:+.2f} ps expected, {measured_delta * 1e12:+.2f} ps measured, "
+              f"{predicted:.1f} cycles expected, {cycles:.1f} from the check", flush=True)
+        checked.append({"config": config, "delta": measured_delta, "cycles": cycles})
+    return checked
 
 
 def main():
@@ -628,22 +656,25 @@ def main():
           f"aiming gap {collapse_gap * 1e12:.0f} ps, settling 255 to 256 {settle * 1e9:.3f} ns, "
           f"element sigma(t_f - t_r) {sigma * 1e12:.2f} ps", flush=True)
 
-    picks = pick_pair(setting, fall, rise, collapse_gap)
-    measured = check(setting, "check", picks, collapse_gap)
-    for (predicted, config, delta), (measured_delta, cycles) in zip(picks, measured):
-        print(f"# check 0x{config:08x}: Delta {delta * 1e12:+.2f} ps predicted, {measured_delta * 1e12:+.2f} ps measured, "
-              f"{predicted:.1f} cycles predicted, {cycles:.1f} from the check", flush=True)
+    checked = checked_races(setting, "check", first_picks(setting, fall, rise, collapse_gap), collapse_gap)
+    chosen = [best_checked(checked, sign) for sign in (+1, -1)]
 
-    # one re-aim, from what the check showed; the final race is what the rows judge
-    for position, (measured_delta, cycles) in enumerate(measured):
-        if not RE_AIM[0] <= cycles <= RE_AIM[1]:
-            _, config, _ = picks[position]
-            picks[position] = re_aim(fall, rise, config, measured_delta, cycles, collapse_gap)
-            expected, config, delta = picks[position]
-            print(f"# re-aimed 0x{config:08x}: Delta {delta * 1e12:+.2f} ps and {expected:.1f} cycles expected", flush=True)
+    # one re-aim where the best check of a sign lands outside the re-aim window; the final race is what
+    # the rows judge
+    again = []
+    for item in chosen:
+        if not RE_AIM[0] <= item["cycles"] <= RE_AIM[1]:
+            tried = {entry["config"] for entry in checked}
+            again += [pick for pick in re_aim(fall, rise, item["config"], item["delta"], item["cycles"], collapse_gap)
+                      if pick[1] not in tried]
+    if again:
+        checked += checked_races(setting, "recheck", again, collapse_gap)
+        chosen = [best_checked(checked, sign) for sign in (+1, -1)]
+    for item in chosen:
+        print(f"# chosen 0x{item['config']:08x}: {item['cycles']:.1f} cycles from the check", flush=True)
 
-    results = in_parallel(*[(final_run, (setting, label, config, revolution))
-                            for label, (_, config, _) in zip(("first", "second"), picks)])
+    results = in_parallel(*[(final_run, (setting, label, item["config"], revolution))
+                            for label, item in zip(("first", "second"), chosen)])
     for result in results:
         print(f"# {result['name']}: configuration 0x{result['config']:08x}, COUNT {result['count']}, "
               f"cycles {result['cycles']}, narrowing {result['narrowing']} phase, ring {result['frequency'] * 1e-6:.1f} MHz, "

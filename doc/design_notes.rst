@@ -1,7 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and the fix that was made.
+Each entry is a failure met while building the design, with its cause and the fix that was made. The
+entries up to 'Element delays of the final runs off the prediction' belong to the first cut, the rest
+to the power-gated ring and the corners.
 
 Co-simulation ports wider than 32 bits
 --------------------------------------
@@ -138,3 +140,191 @@ has not been confirmed by a run. With the check lifted, the bench's own measurem
 waveforms gives COUNT equal to the ring cycles in all three races (37, 46 and 51), one narrowing high
 phase and one narrowing low phase in sample 2, and an overhead of at most 25.5 ns measured and 26.8 ns
 built from the settling time, one CLK period and the capture-to-START delay (20.26 ns).
+
+Power-gated stage
+-----------------
+
+The steered stage was replaced by four power-gated inverters behind a one-hot transmission-gate mux.
+At the architecture's sizes (inverter 2/3 um, gate 1.6/2.4 um, header 12 um, footer 8 um, unshared
+junctions, minimum-size decoder) the stage bench gave 240.6 ps at ss_cold and 142.5 ps at tt, the mean
+of rise and fall. Shared diffusion and four-finger headers and footers brought this to 219.0 ps and 130.1 ps,
+and select drivers of 1/1.5 um to 211.9 ps and 129.0 ps. Scaling the whole stage from 0.75 to 1.5 times
+moved it by less than 3%. The adopted stage gives 210.4 ps (worst edge 211.9 ps) at ss_cold, 204.9 ps
+(214.6 ps) at ss_hot and 127.8 ps (133.7 ps) at tt (``make stage``).
+
+Select decoder
+--------------
+
+The first cut made both complements of the configuration bits and four NOR gates, 28 devices a stage and
+22% of the whole circuit. pick1 and pick2 are now NANDs of one raw bit with pick3_n, pick3_n is the NAND of
+the two bits and pick0 their NOR, each with one driver, 24 devices. No static full-swing form has fewer.
+The drivers are stiff because ring edges couple into the selects through the gate channels and footers.
+
+NAND too slow into the new stage
+--------------------------------
+
+With the power-gated stage the NAND's ring-input PMOS of 2 um took 167 ps to raise the four inverter
+inputs of stage 1 at ss_cold, against 120 ps. At 4 um it takes 114.6 ps at ss_cold and 115.6 ps at
+ss_hot (race bench), and the skew stays within 3.83 ps over 30 samples at ss_cold.
+
+Ring frequency attempts
+-----------------------
+
+Every attempt was run through the race bench at every corner, nominal devices, 20 ps maximum step.
+
+=====================================================  ======  =======  ======  =======  ======
+Attempt (MHz)                                          tt      ss_cold  ss_hot  ff_cold  ff_hot
+=====================================================  ======  =======  ======  =======  ======
+1, steered stage (first cut)                           389.3   223.4    237.5   611.9    584.0
+2, power-gated stage at the architecture's sizes       429.2   250.1    262.7   668.5    625.7
+3, adopted sizes, shared diffusion, stiff selects      485.2   286.8    301.4   748.1    697.7
+=====================================================  ======  =======  ======  =======  ======
+
+At tt, headers and footers at six times the inverter width gave 498.0 MHz and at eight times 503.2 MHz
+(298.6 MHz at ss_cold), both beyond the core area. With every stage on one inverter the ring runs at
+286.8 MHz to 286.9 MHz at ss_cold and 300.6 MHz to 301.4 MHz at ss_hot. A 5 ps maximum step gives a
+0.49% higher frequency at tt than the 20 ps step of the bench.
+
+Floor of a 4:1 transmission-gate stage
+--------------------------------------
+
+``make floor`` gives an sg13g2_inv_1 at fan-out four of 79.2 ps at tt, 123.6 ps at ss_cold and 123.2 ps
+at ss_hot. At 500 MHz each of the eighteen elements may take 111 ps, so at the slow corners a plain
+inverter driving four of its own size is already too slow. A stage's output node carries the four
+inverter inputs of the next stage, and its drive passes a transmission gate in series. The stage's
+1.8/2.4 um gate measures 68.3 kohm at mid-rail at ss_cold (7.39 kohm at ss_hot, 3.23 kohm at tt) against
+0.60 kohm and 1.31 kohm 0.1 V inside the rails. At 1.08 V and -40 C the two thresholds nearly add up to
+the supply, so the gate conducts only near the rails. The stage sits at 1.7 FO4 at the slow corners and
+1.6 FO4 at tt.
+
+Element mismatch
+----------------
+
+On the race netlist at ss_cold, all-zero configuration, sigma(t_f - t_r) of the stage elements was
+3.05 ps on mismatch sample 1 and 4.54 ps on sample 2, inside the 2.5 ps to 5 ps budget. The
+configuration's Delta was 2.8 ps and -7.7 ps.
+
+Floor bench without its resistances
+-----------------------------------
+
+The first floor bench swept one transmission gate with ``alter`` and ``op`` after the transient. The
+``save`` list held no source currents and the level variables lived in the transient's plot, so no
+resistance was printed. The bench now holds three copies of the gate at fixed levels and saves their
+source currents.
+
+Metastability of the synchronizer flop
+--------------------------------------
+
+The time constant of sg13g2_dfrbp_1 was measured by sweeping the data edge against the CLK edge and
+fitting clock-to-Q against the logarithm of the offset from the balance point
+(``python3 benches/synchronizer.py metastability tt ss_cold``, part of ``make synchronizer``). It is
+63.4 ps at tt and 266.3 ps at ss_cold, where the master latch sits near threshold at 1.08 V and -40 C.
+The failure rate is f_CLK f_data T_w exp(-t_r/tau), with t_r = T_CLK/2 - t_CQ - t_su. At ss_cold,
+T_w = 19.9 ps, t_CQ = 338 ps, t_su = 147 ps, t_r = 2.015 ns (7.6 tau) and f_data = 285.7 MHz, which
+gives a mean time between failures of 1.7 ms. At tt, t_r is 34.9 tau and the mean time between failures
+is 8.2e8 s. The inverter that clocks the second rank adds 116 ps to t_r, which is not counted here.
+
+The architecture expected 35 to 50 time constants at ss_cold, which holds at tt only. A metastable read
+can only occur while the counter moves, so it can corrupt one read of a running race but not the
+published count, which the stop rule takes from three equal reads of a stopped counter. A corrupted
+read that equals its two neighbours would need the same wrong value three times in a row. The failure
+rate is recorded here and not yet improved; a third rank or a flop with a shorter time constant at
+ss_cold would cost one CLK period of overhead or a cell outside the architecture.
+
+Stop rule and reads during ripple
+---------------------------------
+
+The first cut stopped a race on two equal reads, and a read taken while the ripple counter settles can
+equal the read before it although the ring still runs. The sampler now lowers START on the edge where
+three consecutive reads agree, and the second synchronizer flop takes the falling edge of CLK, so the
+capture-to-START time stays 20 ns. The stop-rule test (``make test``, seed 20261223, 2,000 races at each
+of the periods 2.08 ns, 3.50 ns, 2.55 ns and 4.48 ns, lengths 30 to 100 cycles, ripple delays of the
+transistor counter) cut no race short, with a worst overhead of 27.53 ns. The two-read rule, applied to a
+copy of the RTL as a patch, missed 0, 970, 478 and 1,965 races at those periods. At 2.55 ns, where two
+revolutions take about one CLK period, the three-read rule fails once the capture time of a read is
+uncertain by 100 ps or more (17 of 2,000 races with the window edited to 100 ps), and it holds at 75 ps.
+The measured ripple delays spread by 12 ps, and the balance points for rising and falling inputs differ
+by 3 ps at tt and 12 ps at ss_cold.
+
+Icarus limits met by the stop-rule test
+---------------------------------------
+
+Icarus 13 rejects unpacked array parameters and automatic variables in always blocks, and a call to an
+automatic function returning int crashed vvp. The tables are module variables and the functions are
+static. A static function runs the initializer of its local variable once, so every bit took the delay
+of bit 0 until the index was computed inline.
+
+Metastability bench settings
+----------------------------
+
+A failed ``meas ... when`` prints an error, which the bench reads as a failed run, so the output edge is
+measured only after a max or min shows a crossing. With reltol 1e-7 and a 1 ps step the runs stopped with
+'timestep too small', so the bench uses reltol 1e-6 and a 2 ps step. The first runs stopped half a period
+after the clock edge, which flattened the curve near the limit, so the run now lasts a full period.
+
+Counting to 511 too slow for CI
+-------------------------------
+
+Counting from zero to 511 on transistors costs about 2.4 s of CPU per tap period at tt, with about 760
+PSP103 devices and about 175 time points per period, or about 22 minutes a corner. A reltol of 1e-3 cut
+the time points 2.7 times but counted 8 of 12 edges. The saturation bench therefore presets the count to
+480 through the operating point, and ``--at preset=0`` counts from zero outside CI (1238 s at ss_hot
+with the first-cut stage). At ff_cold the run from zero did not finish within signoff's 30 minute limit
+and gave no figure. The preset names the kit flop's internal nets, so it holds for the schematic only.
+
+Pulse bench tallies and plots
+-----------------------------
+
+The pulse bench compared edge tallies, computed as a mean times a length, with ``eq``. At ff_cold a tally
+was not an exact integer, so a counted train was read as a miss and the sweep stopped at 466 ps. Every
+tally is now rounded before it is compared. In ngspice a vector that is first created after a ``tran``
+belongs to that run's plot and is lost when the plot is destroyed. The sweep flag was lost this way, so
+the pulse bench swept even with ``sweep=0``. Every result is now declared in the const plot before the
+first run.
+
+Retention windows that opened during a ripple
+---------------------------------------------
+
+The first retention windows opened 1.5 ns after the edge at the source. At ss_hot the ripple from 5 to 6
+through two stages, the tap buffer, the TSPC and bit 1 takes longer than that, so a count that was still
+settling was read as a retention error. The windows now open 3 ns after the edge and last 41 ns. For the
+same reason the saturation bench reads 510 only in the last 0.2 period before the saturating edge,
+because at a 1.4 ns period the ripple from 509 to 510 is still settling half a period after its edge.
+
+Same draws confirmed by the deck text
+-------------------------------------
+
+The first cut's sample bench compared element delays of its final runs with those it predicted from and
+stopped at 0.5 ps, so an element whose delay depends on the inverter selected in the next stage stopped
+the bench although every run saw the same draws. The bench now writes one deck text for every
+whole-circuit run of a sample, in a folder of its own with the register writes beside it, and fails
+unless each deck equals the first once the stop time is masked. The rows judge the measured races.
+
+Races far from their aim
+------------------------
+
+The first picks of the bench, aimed at 40 cycles from the four characterisation races, ran for 32 to
+214 cycles on the check. A pick among 20,000 configurations favours those whose predicted Delta errs
+upward, and the measured Delta was 0.42 to 0.89 of the predicted one at tt. The first pick is now
+aimed at 28 predicted cycles. The check measured Delta from the first three tap phases, and the first
+phase of each kind carries the launch, which put sign-dependent errors of a factor of 2 into the check
+(a race of 32 cycles was checked at 83). The check now races five revolutions and fits phases 1 to 4. A
+race also ends about where the linear prediction puts the shrinking phase at 4.5 element delays, not at
+the two of the collapse gap, because the phase loses 30 ps to 58 ps in its last revolution against 10 ps
+to 20 ps before. With these changes the checks at tt predicted 36 to 81 cycles for races of 32 to 70.
+A re-aim from the check that changes one or two stages, whose change of Delta the characterisation
+predicts better than a whole configuration, still ran 32 to 74 cycles for 40 expected. Within one race
+the phase shrinks by 3 ps to 15 ps a revolution at tt, not by a constant Delta, so no short check aims
+more closely.
+
+Whole-circuit runs over their CPU budget
+----------------------------------------
+
+With ``set xtrtol=7`` a revolution of the first-cut whole circuit cost about 15 s of CPU while racing, and
+the bench took 2,160 s a sample at tt, of which 150 s went to counting to 256 for the settling time. The
+time before START and between races costs about 80 ms a time point, because the CLK edges and the
+co-simulation set the step; a 200 ps maximum step saved only 5%. The settling run now starts the counter
+at 250 through the operating point and takes 5 s (2.460 ns against 2.472 ns counted from zero at
+ss_cold). Characterisation races last whole CLK periods laid out from the measured revolution, and the
+32 configuration buffers after the bridges are inverters with the complement from the co-simulation, 64
+devices fewer.

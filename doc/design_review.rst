@@ -21,20 +21,24 @@ finding in this project. Results of the recorded runs follow the table.
      - serious
      - Steer the stage input to the selected inverter alone through one-hot transmission gates, hold
        idle inputs low. Budget 95 ps per stage and 120 ps per NAND at ss_hot.
-     - Bench ``stage`` at ss_hot (run below), rows ring_frequency_zero and ring_frequency_tuned.
+     - Superseded by F1: the steered stage missed its budget by a factor of 2.6 (run below). Rows
+       ring_frequency_zero and ring_frequency_tuned.
    * - R2
      - Without the synchronizer's second flop and the cycle that START spends low, the overhead came to
        32.5 ns to 33 ns against 30 ns.
      - serious
-     - The sampler stops the race on the edge that sees the second equal value, restarts on the next,
-       and publishes only if the third value, arriving on that edge, agrees.
-     - Row overhead, with the CLK phase at collapse printed by the sample bench. Sampler test in Icarus.
+     - The sampler stopped the race on the second equal value and checked a third. This rule was
+       replaced after the first cut (F2): START falls on the edge where three consecutive reads agree,
+       and the second synchronizer flop takes the falling edge of CLK, so capture to START stays 20 ns.
+     - Row overhead at every corner, with the CLK phase at collapse printed by the sample bench.
+       Sampler and stop-rule tests in Icarus.
    * - R3
      - A TSPC budgeted by toggle rate alone stops counting about 53 cycles before collapse at ff_cold,
        because one tap phase shrinks to the collapse gap g_c.
      - serious
      - Tap buffer and TSPC are budgeted by the shortest phase they count, g_c with 30% margin.
-     - Bench ``pulse`` at ss_hot and ff_cold (run below), rows count_exact_typical and count_exact.
+     - ``make pulse`` at ss_hot and ff_cold (run below), rows count_exact_typical, count_exact and
+       counter_retention.
    * - R4
      - NANDs of ring size give about 4.8 ps sigma of skew, near 11 ps worst over 30 samples.
      - serious
@@ -53,8 +57,8 @@ finding in this project. Results of the recorded runs follow the table.
      - Every run of the sample bench uses the one whole-circuit netlist and changes only the
        configuration and the stop time. The bench fails when the element delays of a final run differ
        from those it predicted from by more than 0.5 ps.
-     - Rows count_cases_shortest and count_cases_longest. In CI at tt the check failed: the final
-       runs differed from the prediction by 1.3 ps to 3.3 ps (design notes), so the COUNT rows are open.
+     - Rows count_cases_shortest and count_cases_longest. The delay check itself was wrong and was
+       replaced by a comparison of the deck texts (F3).
    * - R7
      - After a reset in mid-race the counter keeps its value, and the first race reports a false timeout.
      - minor
@@ -85,7 +89,8 @@ finding in this project. Results of the recorded runs follow the table.
      - Twenty whole-circuit races could fill the 30 minutes of CI on 8 cores.
      - minor
      - Two configurations aimed near 35 and 60 cycles, and one ss_hot run timed against 6 minutes of CPU.
-     - CPU time of the sample bench at ss_hot (run below).
+       Revised after the first cut (F4, G1).
+     - CPU time printed by the sample bench for every run (run below).
    * - S1
      - The two configurations of a mismatch sample may share the sign of Delta, so only one polarity of
        the shrinking tap pulse is ever tested, while the tuner accepts either sign.
@@ -93,10 +98,9 @@ finding in this project. Results of the recorded runs follow the table.
      - The sample bench picks the two configurations with opposite signs of Delta and fails unless the
        tap waveforms show one narrowing high phase and one narrowing low phase. The pulse bench sweeps
        both polarities.
-     - Rows count_exact_typical and count_exact, bench ``pulse``. In CI at tt each sample chose one
-       configuration of each sign (sample 1: -27.1 ps and +16.1 ps, sample 2: +28.5 ps and -15.9 ps),
-       and sample 2 showed one narrowing high phase and one narrowing low phase, both counted exactly.
-       The row is still open because the bench stops on its R6 check.
+     - Rows count_exact_typical and count_exact at every corner with both mismatch samples. Every
+       sample bench run prints the narrowing phase of each race, and the bench fails unless one is high
+       and one low. ``make pulse`` sweeps both polarities.
    * - S2
      - Races aimed near 35 and 60 cycles never ripple from 255 to 256 and end at a random CLK phase, so
        the measured overhead leaves out the worst settling and the worst wait.
@@ -104,16 +108,235 @@ finding in this project. Results of the recorded runs follow the table.
      - The sample bench builds the overhead from the 255-to-256 settling time of the counter, measured
        at the same corner, one full CLK period, and the measured delay from the capturing CLK edge to the
        next START, and reports the larger of that and the overhead measured on the race.
-     - Row overhead. In CI at tt the built figure was 26.8 ns (1.51 ns settling, 5 ns, 20.26 ns) against
-       at most 25.5 ns measured on the races.
+     - Row overhead at every corner, built from the settling run, one CLK period and the measured
+       capture-to-START delay of each race.
 
 Findings S1 and S2 come from a second reading of the plan and the specification.
+
+Review of the first cut
+-----------------------
+
+The first cut was read and run, and the plan was revised (stage, synchronizer, stop rule, budgets,
+sample bench). Findings F1 to F10 concern the first cut and G1 to G5 the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - No 4:1 transmission-gate stage reaches 500 MHz at ss_cold or ss_hot. The first cut ran at
+       223 MHz at ss_cold and 237 MHz at ss_hot.
+     - serious
+     - Power-gated output-mux stage, three recorded attempts, the slow-corner ring rows left unmet with
+       their best figure, tt sized as a target of 116 ps a stage.
+     - ``make stage`` and ``make floor`` (runs below), race bench at every corner, design notes
+       'Ring frequency attempts'. The ring rows stay in signoff/pending.
+   * - F2
+     - Two equal reads can be a read during ripple, so the sampler can stop a running race.
+     - serious
+     - Three equal reads, second synchronizer flop on the falling edge of CLK.
+     - Stop-rule test in ``make test`` (2,000 races at each of four periods, ripple delays of the
+       transistor counter), the planted two-read rule that must fail it, and the captures inside a ripple
+       counted in every final race of the sample bench (run below).
+   * - F3
+     - The same-draws check compared element delays, which depend on the next stage's choice, so no
+       COUNT figure was printed.
+     - serious
+     - The same draws are confirmed by the deck texts, each chosen configuration gets a check of five
+       revolutions and one re-aim, and the rows judge the measured races.
+     - Rows count_exact_typical and count_exact, and the test of the deck comparison.
+   * - F4
+     - One revolution of the whole circuit cost 38 s of CPU at tt, so CI ran the main function at tt only.
+     - serious
+     - ``set xtrtol=7``, fewer devices, the time before START paid once per run, races aimed near 40.
+     - CPU printed by the sample bench for every run, CI time (run below).
+   * - F5
+     - Saturation at 511 was never simulated on transistors.
+     - serious
+     - A run from 480 past 511 at every corner that fails unless 511 holds for 40 ns.
+     - Row counter_saturation (project's own), every corner.
+   * - F6
+     - The tuned frequency equalled the all-zero one by construction on nominal devices.
+     - serious
+     - The tuned configuration is to come from the tuner on a die built from the race bench's netlist.
+     - Row ring_frequency_tuned, pending until the model and tuner exist.
+   * - F7
+     - The pulse bench drove the tap node with sharper edges than the ring's.
+     - minor
+     - The pulse enters a real stage ahead of the tap node, which is loaded by the next real stage.
+     - ``make pulse`` (run below).
+   * - F8
+     - Pending reasons and the README disagreed with the runs.
+     - minor
+     - Corrected.
+     - Reading the pending list and the README against the last run at each review.
+   * - F9
+     - The code that decides count_error had no tests.
+     - minor
+     - Tests of a known answer, a reversed bit order, a factor of 2, a missing RANDOM_VALID and the
+       worst of two races in both orders.
+     - tests/test_sample.py.
+   * - F10
+     - The d_cosim smoke test did not run, and two benches ran at every corner with no row.
+     - minor
+     - The smoke test runs in ``make test``. The stage bench moved to ``make stage``, and the pulse bench
+       runs its retention part in CI under a row of the project's own.
+     - ``make test``, row counter_retention.
+   * - G1
+     - At 20 s a revolution and 40 s before START in every run, one corner and sample took 42 minutes.
+     - serious
+     - One run for the four characterisation races and one for both checks, races aimed near 40.
+     - CPU printed by the sample bench (run below).
+   * - G2
+     - Health-test cutoffs set for the steered stage's entropy would raise ALERT on most blocks.
+     - serious
+     - The min-entropy comes from .noise on the real node, and the cutoffs follow from it.
+     - Model and logic benches, not yet built.
+   * - G3
+     - At 1 ps of element sigma a random configuration hits the window about once in 100,000 trials.
+     - serious
+     - Budget 2.5 ps to 5 ps at ss_cold, checked on both mismatch samples before the sizes are frozen.
+     - Element sigma printed by the sample bench (run below). Sample 1 at ss_cold is above the budget.
+   * - G4
+     - Nothing showed tt out of reach.
+     - minor
+     - tt is a sizing target with attempts of its own.
+     - Race bench at tt, design notes 'Ring frequency attempts'.
+   * - G5
+     - Headers of 18 um and footers of 12 um for 64 inverters exceed the core area.
+     - minor
+     - Headers and footers at four times the inverter width.
+     - Core area figure, not yet built (the core is not drawn yet).
 
 Recorded runs
 -------------
 
+Each run below was made on the schematic with estimated wire loads. The sample bench's whole-circuit runs
+use ``set xtrtol=7`` and a 50 ps maximum step in every run.
+
+F1, stage and floor
+~~~~~~~~~~~~~~~~~~~
+
+``make stage`` drives a chain of four stages per inverter choice from an sg13g2_buf_1 and measures the
+third, loaded by the fourth and its own wire load. ``make floor`` measures an sg13g2_inv_1 at fan-out four
+and the stage's 1.8/2.4 um transmission gate at three levels. Nominal devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - Budget
+   * - Stage delay, mean of rise and fall (worst edge)
+     - 127.8 ps (133.7 ps)
+     - 210.4 ps (211.9 ps)
+     - 204.9 ps (214.6 ps)
+     - 116 ps at tt, 210 ps at ss
+   * - FO4 of sg13g2_inv_1
+     - 79.2 ps
+     - 123.6 ps
+     - 123.2 ps
+     -
+   * - Gate at mid-rail
+     - 3.23 kohm
+     - 68.3 kohm
+     - 7.39 kohm
+     -
+   * - Gate 0.1 V above VSS and 0.1 V below VDD
+     - 0.44 and 0.95 kohm
+     - 0.60 and 1.31 kohm
+     - 0.70 and 1.45 kohm
+     -
+
+The ring runs at 485.2 MHz at tt, 286.8 MHz at ss_cold, 301.4 MHz at ss_hot, 748.1 MHz at ff_cold and
+697.7 MHz at ff_hot (race bench, nominal devices, 20 ps maximum step; a 5 ps step gives 0.49% more at tt).
+The three attempts and the analysis are in the design notes ('Ring frequency attempts', 'Floor of a 4:1
+transmission-gate stage'). With every stage on one inverter the ring stays between 286.8 MHz and 301.4 MHz
+at the slow corners, above the 250 MHz that the stop rule budgets.
+
+F2, stop rule
+~~~~~~~~~~~~~
+
+``make test`` runs the stop-rule test in Icarus: 2,000 races at each of 2.08 ns, 3.50 ns, 2.55 ns and
+4.48 ns a revolution (seed 20261223), 30 to 100 cycles, with the ripple delays measured on the transistor
+counter at tt and ss_cold (``make synchronizer``) and reads captured within a window around the measured
+balance points of the flop. No race was cut short, and the worst overhead was 27.53 ns. The two-read rule,
+applied to a copy of the RTL as the patch tests/cases/two_read_stop_rule.patch, missed 0, 970, 478 and
+1,965 races at those periods, and the build fails if the patched copy passes.
+
+On the whole circuit, every final race of the sample bench prints the CLK rises that fell inside a ripple
+through two bits or more. In ``signoff run signoff/auroraring.toml`` the races at ss_cold had {SSCOLD_CAPTURES}
+such captures, and every race published its exact count. No run placed a capture on a chosen ripple step
+by setting the CLK phase; at ss_cold the ring and CLK beat slowly, so the captures sweep the ripple steps
+within each race.
+
+The flop's time constant at ss_cold is 266 ps, not the 40 ps to 57 ps the plan assumed, which gives the
+synchronizer a mean time between failures of 1.7 ms there (design notes, 'Metastability of the
+synchronizer flop'). This is recorded and not yet improved.
+
+F5 and F7, counter
+~~~~~~~~~~~~~~~~~~
+
+The saturation bench presets the count to 480 through the operating point and steps it past 511 with a
+1.4 ns tap period through stage 4. It held 511 for 40 ns running and 42 ns stopped low and high at every
+corner, with the hold node at 77 mV to 173 mV (row counter_saturation, every corner). Counting from zero
+(``--at preset=0``) at ss_hot with the first-cut stage gave the same result; at ff_cold that run did not
+finish within 30 minutes.
+
+``make pulse`` drives the tap node through stage 4 and loads it with stage 5, the tap buffer and its wire.
+Phases are measured at the tap node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stage delay
+     - Budget (2 stage delays / 1.3)
+     - Shortest high phase counted
+     - Shortest low phase counted
+     - Passed by stage 5 and missed
+   * - ss_hot
+     - 212.6 ps
+     - 327.1 ps
+     - 325.2 ps
+     - 307.3 ps
+     - none
+   * - ff_cold
+     - 89.1 ps
+     - 137.0 ps
+     - 123.6 ps
+     - 122.3 ps
+     - none
+
+Both budgets are met, the one at ss_hot by 2 ps. The count held with the tap stopped high or low for 40 ns
+at every corner (row counter_retention).
+
+F3, F4, G1 and G3, sample bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+{SAMPLE_TABLE}
+
+G3's budget of 2.5 ps to 5 ps for sigma(t_f - t_r) at ss_cold is {G3_TEXT}
+
+Crossings
+~~~~~~~~~
+
+{CROSSINGS}
+
+First-cut runs
+~~~~~~~~~~~~~~
+
+The runs below belong to the first cut and are kept as its record.
+
 R1, one stage between two stages
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 ``signoff sim signoff/auroraring.toml stage --corner ss_hot`` (schematic, nominal devices) drives a
 chain of four stages per inverter choice from an sg13g2_buf_1 and measures the third stage, loaded by
@@ -144,7 +367,7 @@ models. The ring therefore runs at 237.5 MHz at ss_hot and 389.3 MHz at tt (race
 does not hold at the slow corners. The ring frequency rows stay open with these figures.
 
 R3, shortest tap phase counted
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 ``signoff sim signoff/auroraring.toml pulse --corner ss_hot`` and ``--corner ff_cold`` (schematic,
 nominal devices). Two sg13g2_inv_1 in series drive the tap node, which is loaded by the real stage 5, the
@@ -180,7 +403,7 @@ its output node and a keeper sensed from its own inverter) are recorded in the d
 holds either state for 40 ns with its clock stopped high or low at ss_hot, ff_cold and ff_hot.
 
 R12, CPU time of a whole-circuit sample
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 ``signoff sim signoff/auroraring.toml sample --corner ss_hot`` (schematic, mismatch sample 2). Every
 whole-circuit run simulates about 2,000 PSP103 devices, and each device evaluation costs about 17 us, so

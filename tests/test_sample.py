@@ -276,7 +276,9 @@ def test_re_aim_changes_the_stage_that_halves_the_race():
     fall, rise = uniform()
     # inverter 1 of stage 3 (element 3) rises 10 ps late, which adds 10 ps to Delta
     rise[1, 3] += 10e-12
-    expected, config, delta = sample.re_aim(fall, rise, 0, 10e-12, 80, 2 * DELAY)
+    picks = sample.re_aim(fall, rise, 0, 10e-12, 80, 2 * DELAY)
+    assert len(picks) == 2 and picks[0][1] != picks[1][1]
+    expected, config, delta = picks[0]
     assert sample.stage_choices(config) == [0, 0, 1] + [0] * 13
     assert delta == pytest.approx(20e-12)
     assert expected == pytest.approx(40)
@@ -297,3 +299,22 @@ def test_captures_inside_a_ripple_are_counted():
     counter = np.array([1.2e-9, 4.2e-9, 4.6e-9, 7.2e-9])
     assert sample.captures_in_ripples(tap, counter, np.array([1.25e-9, 4.4e-9])) == 1
     assert sample.captures_in_ripples(tap, counter, np.array([1.25e-9, 4.7e-9])) == 0
+
+
+def test_best_checked_takes_the_measured_sign_and_the_nearest_race():
+    checked = [{"config": 1, "delta": 9e-12, "cycles": 70.0}, {"config": 2, "delta": 12e-12, "cycles": 31.0},
+               {"config": 3, "delta": -8e-12, "cycles": 140.0}, {"config": 4, "delta": -15e-12, "cycles": np.inf}]
+    assert sample.best_checked(checked, +1)["config"] == 2
+    assert sample.best_checked(checked[::-1], +1)["config"] == 2
+    assert sample.best_checked(checked, -1)["config"] == 3
+    with pytest.raises(sample.BenchError):
+        sample.best_checked(checked[:2], -1)
+
+
+def test_first_picks_two_of_each_sign():
+    generator = np.random.default_rng(7)
+    fall = DELAY + generator.normal(0, 1.5e-12, (4, RING))
+    rise = DELAY + generator.normal(0, 1.5e-12, (4, RING))
+    picks = sample.first_picks(Seed, fall, rise, 2 * DELAY)
+    assert [np.sign(delta) for _, _, delta in picks] == [1, 1, -1, -1]
+    assert len({config for _, config, _ in picks}) == 4
