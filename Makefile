@@ -21,10 +21,10 @@ test:
 
 # whole circuit at typical, schematic
 typ: rtl
-	signoff sim $(CONFIG) sample current --corner tt -j $(JOBS)
+	signoff sim $(CONFIG) sample current --corner tt -j $(JOBS) --out build/typ
 
 corners: rtl
-	signoff sim $(CONFIG) race skew sample current --corner $(CORNERS) -j $(JOBS)
+	signoff sim $(CONFIG) race skew sample current saturate pulse --corner $(CORNERS) -j $(JOBS) --out build/corners
 
 # benches outside CI, from a configuration that adds them and the crossing corners to the sign-off one
 DESIGN := benches/design.toml
@@ -35,8 +35,15 @@ stage:
 floor:
 	signoff sim $(DESIGN) floor --corner tt,ss_cold,ss_hot -j $(JOBS) --out build/floor
 
+# fast devices with worst-case passives, slow with best-case, and fast and hot at the low supply
+CROSSED := skew race saturate pulse stage
+
+crossings:
+	signoff sim $(DESIGN) $(CROSSED) --corner ff_wcs,ss_bcs --samples 30 -j $(JOBS) --out build/crossings
+	signoff sim $(DESIGN) $(CROSSED) --corner ff_hot --at vdd=1.08 --samples 30 -j $(JOBS) --out build/crossings_low
+
 pulse:
-	signoff sim $(CONFIG) pulse --corner ss_hot,ff_cold --at sweep=1
+	signoff sim $(CONFIG) pulse --corner ss_hot,ff_cold --at sweep=1 --out build/pulse
 
 # ripple delays into the synchronizer, its transfer, and the flop's metastability
 synchronizer:

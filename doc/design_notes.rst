@@ -304,18 +304,22 @@ Races far from their aim
 ------------------------
 
 The first picks of the bench, aimed at 40 cycles from the four characterisation races, ran for 32 to
-214 cycles on the check. A pick among 20,000 configurations favours those whose predicted Delta errs
-upward, and the measured Delta was 0.42 to 0.89 of the predicted one at tt. The first pick is now
-aimed at 28 predicted cycles. The check measured Delta from the first three tap phases, and the first
-phase of each kind carries the launch, which put sign-dependent errors of a factor of 2 into the check
-(a race of 32 cycles was checked at 83). The check now races five revolutions and fits phases 1 to 4. A
-race also ends about where the linear prediction puts the shrinking phase at 4.5 element delays, not at
-the two of the collapse gap, because the phase loses 30 ps to 58 ps in its last revolution against 10 ps
-to 20 ps before. With these changes the checks at tt predicted 36 to 81 cycles for races of 32 to 70.
-A re-aim from the check that changes one or two stages, whose change of Delta the characterisation
-predicts better than a whole configuration, still ran 32 to 74 cycles for 40 expected. Within one race
-the phase shrinks by 3 ps to 15 ps a revolution at tt, not by a constant Delta, so no short check aims
-more closely.
+214 cycles on the check. An element's delay also depends on the inverter selected in the next stage,
+which the characterisation (every stage on one inverter) cannot see, so the measured Delta of a pick
+was 0.2 to 1.9 times the predicted one. The check measured Delta from the first three tap phases, and
+the first phase of each kind carries the launch, which put sign-dependent errors of a factor of 2 into
+the check (a race of 32 cycles was checked at 83). The check now races five revolutions and fits phases
+1 to 4. A race also ends about where the linear prediction puts the shrinking phase at 4.5 element
+delays, not at the two of the collapse gap, because the phase loses 30 ps to 58 ps in its last revolution
+against 10 ps to 20 ps before. Within one race the phase shrinks by 3 ps to 15 ps a revolution at tt, not
+by a constant Delta, so the check predicts a race to within about a quarter.
+
+A re-aim that changed one or two stages of a checked configuration, raced without a check of its own,
+ran 25 to 94 cycles for about 40 expected in ``signoff run`` at commit 6824f90, and the race of 25 cycles
+at ss_cold failed count_cases_shortest. The bench now checks two configurations of each sign in one run,
+re-aims where neither lands within 33 to 60 cycles with two neighbours of the best, checked in a second
+run, and races the checked configuration of each sign that lands nearest 44 cycles, a little above 40 so
+that a check that errs by a quarter still gives 30 cycles or more.
 
 Whole-circuit runs over their CPU budget
 ----------------------------------------

@@ -272,7 +272,7 @@ applied to a copy of the RTL as the patch tests/cases/two_read_stop_rule.patch, 
 1,965 races at those periods, and the build fails if the patched copy passes.
 
 On the whole circuit, every final race of the sample bench prints the CLK rises that fell inside a ripple
-through two bits or more. In ``signoff run signoff/auroraring.toml`` the races at ss_cold had {SSCOLD_CAPTURES}
+through two bits or more. In ``signoff run signoff/auroraring.toml`` the races at ss_cold had 16
 such captures, and every race published its exact count. No run placed a capture on a chosen ripple step
 by setting the CLK phase; at ss_cold the ring and CLK beat slowly, so the captures sweep the ripple steps
 within each race.
@@ -321,9 +321,74 @@ at every corner (row counter_retention).
 F3, F4, G1 and G3, sample bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-{SAMPLE_TABLE}
+``signoff run signoff/auroraring.toml -j 8`` at commit 6824f90 (run A) ran the sample bench at every corner
+on mismatch samples 1 and 2. Each sample takes one characterisation run (all stages on inverter 0, then 1,
+2 and 3, CFG_IN rewritten while ENABLE is low), one check run and two final races side by side, and a
+settling run of the counter alone preset to 250.
 
-G3's budget of 2.5 ps to 5 ps for sigma(t_f - t_r) at ss_cold is {G3_TEXT}
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ring on inverters 0 to 3
+     - Settling 255 to 256
+     - sigma(t_f - t_r)
+     - Races (cycles)
+     - Captures inside a ripple
+     - CPU a sample
+   * - tt
+     - 470.0, 470.4 MHz
+     - 1.50 ns
+     - 2.43, 2.39 ps
+     - 59/62, 36/47
+     - 6, 3
+     - 2,102 s, 1,664 s
+   * - ss_cold
+     - 281.2, 281.5 MHz
+     - 2.46 ns
+     - 4.33, 4.54 ps
+     - 25/94, 45/53
+     - 7, 9
+     - 2,374 s, 2,107 s
+   * - ss_hot
+     - 293.5, 293.8 MHz
+     - 2.42 ns
+     - 3.73, 3.95 ps
+     - 30/47, 38/70
+     - 3, 8
+     - 1,620 s, 1,965 s
+   * - ff_cold
+     - 727.5, 728.2 MHz
+     - 1.00 ns
+     - 1.58, 1.67 ps
+     - 35/47, 31/46
+     - 2, 1
+     - 1,658 s, 1,619 s
+   * - ff_hot
+     - 683.4, 684.4 MHz
+     - 1.09 ns
+     - 1.90, 1.84 ps
+     - 44/64, 39/41
+     - 3, 2
+     - 1,475 s, 1,232 s
+
+COUNT equalled the ring cycles read from the tap waveform in all 20 races, and every sample showed one
+narrowing high phase and one narrowing low phase. The overhead was 26.2 ns to 27.8 ns, the larger of the
+measured one and the one built from settling, one CLK period and the measured capture-to-START delay. In
+run A the re-aim changed one or two stages from the characterisation's prediction without a check of its
+own, and one race at ss_cold ran 25 cycles, below the 30 of count_cases_shortest. The bench now checks two
+configurations of each sign, re-aims where neither lands within 33 to 60 cycles with two rechecked
+neighbours, and races the checked configuration that lands nearest 44 cycles. ``signoff sim
+signoff/auroraring.toml sample --corner ss_cold,tt --samples 2`` (run B) on that rule gave {RUN_B}.
+
+A revolution of the whole circuit costs about 16 s of CPU while racing at tt, within the 20 s budget, and
+a sample 1,232 s to 2,374 s, so the 30 minute budget of a sample is missed by up to 10 minutes where the
+re-aim ran long. Run A took 48 minutes on 8 cores against the 45 minute aim of CI.
+
+G3's budget of 2.5 ps to 5 ps for sigma(t_f - t_r) at ss_cold is met on both samples: 4.33 ps and 4.54 ps in run A, pooled within each stage over its four
+inverters. An earlier deck of the same netlist, before the configuration buffers became inverters and so
+with other draws, gave 5.28 ps on sample 1, above the budget; the budget is checked again when the sizes
+are frozen for the layout.
 
 Crossings
 ~~~~~~~~~
