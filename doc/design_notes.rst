@@ -240,7 +240,8 @@ three consecutive reads agree, and the second synchronizer flop takes the fallin
 capture-to-START time stays 20 ns. The stop-rule test (``make test``, seed 20261223, 2,000 races at each
 of the periods 2.08 ns, 3.50 ns, 2.55 ns and 4.48 ns, lengths 30 to 100 cycles, ripple delays of the
 transistor counter) cut no race short, with a worst overhead of 27.53 ns. The two-read rule, applied to a
-copy of the RTL as a patch, missed 0, 970, 478 and 1,965 races at those periods. At 2.55 ns, where two
+copy of the project as a patch (the [[fault]] two_read_stop_rule), missed 0, 970, 478 and 1,965 races at
+those periods. At 2.55 ns, where two
 revolutions take about one CLK period, the three-read rule fails once the capture time of a read is
 uncertain by 100 ps or more (17 of 2,000 races with the window edited to 100 ps), and it holds at 75 ps.
 The measured ripple delays spread by 12 ps, and the balance points for rising and falling inputs differ

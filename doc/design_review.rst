@@ -268,8 +268,9 @@ F2, stop rule
 4.48 ns a revolution (seed 20261223), 30 to 100 cycles, with the ripple delays measured on the transistor
 counter at tt and ss_cold (``make synchronizer``) and reads captured within a window around the measured
 balance points of the flop. No race was cut short, and the worst overhead was 27.53 ns. The two-read rule,
-applied to a copy of the RTL as the patch tests/cases/two_read_stop_rule.patch, missed 0, 970, 478 and
-1,965 races at those periods, and the build fails if the patched copy passes.
+applied to a copy of the project as the patch tests/cases/two_read_stop_rule.patch, missed 0, 970, 478
+and 1,965 races at those periods. It is the [[fault]] two_read_stop_rule of signoff/auroraring.toml, so
+``signoff run`` fails unless the stop-rule test (tests/rtl/stop_rule.sh) fails on that copy.
 
 On the whole circuit, every final race of the sample bench prints the CLK rises that fell inside a ripple
 through two bits or more. In ``signoff run signoff/auroraring.toml`` the races at ss_cold had 16

@@ -7,31 +7,16 @@ mkdir -p build/rtl
 
 iverilog -g2012 -s auroraring_cosim -o build/rtl/auroraring_cosim.vvp $rtl rtl/auroraring_cosim.sv
 
-for test in reset_test sampler_test stop_rule_test; do
+for test in reset_test sampler_test; do
   iverilog -g2012 -s $test -o build/rtl/$test.vvp $rtl tests/rtl/$test.sv
   (cd build/rtl && vvp -n $test.vvp | tee $test.log)
 done
 grep -q '^sampler_failures = 0$' build/rtl/sampler_test.log
 grep -q '^unknown_outputs = 0$' build/rtl/reset_test.log
 grep -q '^reset_errors = 0$' build/rtl/reset_test.log
-grep -q '^stop_rule_misses = 0$' build/rtl/stop_rule_test.log
 
-# planted bug: the two-read stop rule, on a copy of the RTL, must fail the stop-rule test
-planted=build/rtl/planted
-rm -rf $planted
-mkdir -p $planted/rtl
-cp $rtl $planted/rtl/
-patch -s -p1 -d $planted < tests/cases/two_read_stop_rule.patch
-iverilog -g2012 -s stop_rule_test -o $planted/stop_rule_test.vvp \
-  $planted/rtl/auroraring_sampler.sv $planted/rtl/auroraring_controller.sv tests/rtl/stop_rule_test.sv
-(cd $planted && vvp -n stop_rule_test.vvp > stop_rule_test.log)
-misses=$(sed -n 's/^stop_rule_misses = \([0-9][0-9]*\)$/\1/p' $planted/stop_rule_test.log)
-if [ -z "$misses" ] || [ "$misses" -eq 0 ]; then
-  echo "the planted two-read stop rule passed the stop-rule test"
-  exit 1
-fi
-grep '^period' $planted/stop_rule_test.log
-echo "planted two-read stop rule: $misses misses, an expected failure"
+# the planted two-read stop rule is a [[fault]] of signoff/auroraring.toml, which runs this test on a copy
+bash tests/rtl/stop_rule.sh
 
 if [ "${1:-}" = smoke ]; then
   # ngspice neither expands $ROOT nor keeps the case of a path in sim_args,

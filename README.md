@@ -48,7 +48,7 @@ listed in signoff/pending with its reason.
 | Element sigma(t_f - t_r), stage inverters | 2.5 ps to 5 ps budget at ss_cold | 4.33 ps and 4.54 ps (ss_cold), 2.43 ps and 2.39 ps (tt) | run A, sample bench |
 | Stage delay, mean of rise and fall | 210 ps budget at ss, 116 ps at tt | 210.4 ps (ss_cold), 204.9 ps (ss_hot), 127.8 ps (tt) | `make stage` |
 | Shortest tap phase counted | 2 stage delays / 1.3 | 325.2 ps high and 307.3 ps low against 327.1 ps (ss_hot), 123.6 ps and 122.3 ps against 137.0 ps (ff_cold) | `make pulse` |
-| Stop rule, races cut short | 0 | 0 of 8,000 (four revolution periods); the two-read rule as a planted patch cuts 3,413 | `make test` |
+| Stop rule, races cut short | 0 | 0 of 8,000 (four revolution periods); the two-read rule as a planted [[fault]] cuts 3,413 | `make test`, `signoff run` (faults) |
 | Synchronizer flop time constant | | 63.4 ps (tt), 266 ps (ss_cold); mean time between failures 1.7 ms at ss_cold | `make synchronizer` |
 
 The ring-frequency rows are unmet at tt, ss_cold and ss_hot. No 4:1 transmission-gate stage reaches 500 MHz
