@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from auroraring.sample import BenchError, read_table  # noqa: E402
 from auroraring.waveform import crossings  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,10 +41,6 @@ CAPTURE_STEP = "2p"
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error|"
                     r"no such vector|unable to open|cannot open|could not find", re.I | re.M)
-
-
-class BenchError(Exception):
-    pass
 
 
 def header(corner):
@@ -73,21 +70,6 @@ def simulate(folder, name, deck):
     if os.waitstatus_to_exitcode(status) != 0 or found:
         raise BenchError(f"ngspice run {name} failed ({found[0].strip() if found else 'exit code'}); see {folder / name}.log")
     return log, usage.ru_utime + usage.ru_stime
-
-
-def read_table(path):
-    if not path.is_file():
-        raise BenchError(f"ngspice wrote no {path.name}")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise BenchError(f"{path.name} holds no waveform")
-    names = lines[0].split()
-    data = np.loadtxt(lines[1:], ndmin=2)
-    if data.shape[1] != len(names):
-        raise BenchError(f"{path.name} has {data.shape[1]} columns for {len(names)} names")
-    table = {name.lower(): data[:, column] for column, name in enumerate(names)}
-    table["time"] = data[:, 0]
-    return table
 
 
 # ripple delays

@@ -391,6 +391,21 @@ inverters. An earlier deck of the same netlist, before the configuration buffers
 with other draws, gave 5.28 ps on sample 1, above the budget; the budget is checked again when the sizes
 are frozen for the layout.
 
+Where the runs differ from the plan
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The synchronizer flop's time constant at ss_cold is 266 ps, so the half CLK period gives 7.6 time
+  constants there, not 35 to 50. At tt it gives 34.9.
+- The three-read rule holds at a 2.55 ns revolution only while the capture time of a read is uncertain by
+  less than about 75 ps (stop-rule test with its window widened).
+- sg13g2_inv_1 at fan-out four takes 123.6 ps at ss_cold in ``make floor``, where the plan quotes 127 ps.
+- The saturation gate does not stop the clock of bit 0. It pulls the TSPC's input node low, so the clock
+  still toggles and the hold node fights the precharge in every low tap phase (77 mV to 173 mV at the five
+  corners, saturation bench).
+- The adopted stage has footers of 9.6 um against the 8 um that the core area assumed, so the area is
+  checked again when the core is drawn.
+
+
 Crossings
 ~~~~~~~~~
 

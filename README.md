@@ -72,7 +72,7 @@ and runs `signoff run` on every configuration in signoff/):
 
     .ci/run
 
-Other targets: `make test` (RTL tests in Icarus, the stop-rule sweep with its planted two-read rule, the
+Other targets: `make test` (RTL tests in Icarus, the stop-rule sweep, the
 co-simulation smoke test and the Python tests), `make stage` and `make floor` (stage delay, FO4 and
 transmission-gate resistance at tt, ss_cold and ss_hot), `make pulse` (pulse-width sweep of tap buffer and
 counter at ss_hot and ff_cold), `make synchronizer` (ripple delays, synchronizer timing, flop time
