@@ -591,11 +591,20 @@ def distance(cycles):
 
 
 def best_checked(checked, sign):
-    """The checked configuration of one measured sign of Delta whose check lands nearest the aim."""
+    """The checked configuration of one measured sign of Delta to race.
+
+    One whose check lands within the re-aim window, nearest the aim; else the shortest above the window's
+    low end, because the rows allow more room above than below; else the longest."""
     pool = [item for item in checked if np.sign(item["delta"]) == sign and np.isfinite(item["cycles"])]
     if not pool:
         raise BenchError(f"no checked configuration has a measured Delta of sign {sign:+d}")
-    return min(pool, key=lambda item: distance(item["cycles"]))
+    inside = [item for item in pool if RE_AIM[0] <= item["cycles"] <= RE_AIM[1]]
+    if inside:
+        return min(inside, key=lambda item: distance(item["cycles"]))
+    above = [item for item in pool if item["cycles"] >= RE_AIM[0]]
+    if above:
+        return min(above, key=lambda item: item["cycles"])
+    return max(pool, key=lambda item: item["cycles"])
 
 
 def neighbours(config):

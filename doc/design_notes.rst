@@ -319,8 +319,9 @@ A re-aim that changed one or two stages of a checked configuration, raced withou
 ran 25 to 94 cycles for about 40 expected in ``signoff run`` at commit 6824f90, and the race of 25 cycles
 at ss_cold failed count_cases_shortest. The bench now checks two configurations of each sign in one run,
 re-aims where neither lands within 33 to 60 cycles with two neighbours of the best, checked in a second
-run, and races the checked configuration of each sign that lands nearest 44 cycles, a little above 40 so
-that a check that errs by a quarter still gives 30 cycles or more.
+run, and races the checked configuration of each sign that lands within 33 to 60 cycles nearest 44, a
+little above 40 so that a check that errs by a quarter still gives 30 cycles or more. Where no check lands
+in that window it races the shortest above 33 cycles, because the rows leave more room above than below.
 
 Whole-circuit runs over their CPU budget
 ----------------------------------------

@@ -379,7 +379,8 @@ measured one and the one built from settling, one CLK period and the measured ca
 run A the re-aim changed one or two stages from the characterisation's prediction without a check of its
 own, and one race at ss_cold ran 25 cycles, below the 30 of count_cases_shortest. The bench now checks two
 configurations of each sign, re-aims where neither lands within 33 to 60 cycles with two rechecked
-neighbours, and races the checked configuration that lands nearest 44 cycles. ``signoff sim
+neighbours, and races the checked configuration that lands within 33 to 60 cycles nearest 44 (else the
+shortest above 33). ``signoff sim
 signoff/auroraring.toml sample --corner ss_cold,tt --samples 2`` (run B) on that rule gave {RUN_B}.
 
 A revolution of the whole circuit costs about 16 s of CPU while racing at tt, within the 20 s budget, and

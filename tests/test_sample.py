@@ -302,13 +302,22 @@ def test_captures_inside_a_ripple_are_counted():
 
 
 def test_best_checked_takes_the_measured_sign_and_the_nearest_race():
-    checked = [{"config": 1, "delta": 9e-12, "cycles": 70.0}, {"config": 2, "delta": 12e-12, "cycles": 31.0},
+    checked = [{"config": 1, "delta": 9e-12, "cycles": 58.0}, {"config": 2, "delta": 12e-12, "cycles": 40.0},
                {"config": 3, "delta": -8e-12, "cycles": 140.0}, {"config": 4, "delta": -15e-12, "cycles": np.inf}]
     assert sample.best_checked(checked, +1)["config"] == 2
     assert sample.best_checked(checked[::-1], +1)["config"] == 2
     assert sample.best_checked(checked, -1)["config"] == 3
     with pytest.raises(sample.BenchError):
         sample.best_checked(checked[:2], -1)
+
+
+def test_best_checked_prefers_a_longer_race_outside_the_window():
+    checked = [{"config": 1, "delta": -9e-12, "cycles": 32.5}, {"config": 2, "delta": -9e-12, "cycles": 67.5},
+               {"config": 3, "delta": -9e-12, "cycles": 199.7}]
+    assert sample.best_checked(checked, -1)["config"] == 2
+    assert sample.best_checked(checked[::-1], -1)["config"] == 2
+    short = [{"config": 1, "delta": 9e-12, "cycles": 20.0}, {"config": 2, "delta": 9e-12, "cycles": 28.0}]
+    assert sample.best_checked(short, +1)["config"] == 2
 
 
 def test_first_picks_two_of_each_sign():
