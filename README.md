@@ -34,7 +34,7 @@ listed in signoff/pending with its reason.
 | Figure | Limit | Result | Run |
 |---|---|---|---|
 | COUNT minus ring cycles, two races a sample | 0 | 0 in all 20 races of run A (every corner, both samples) and in all 8 races of run B | runs A and B |
-| Shorter and longer race | 30 to 100 cycles | run A: 25 to 94, one race of 25 cycles at ss_cold sample 1 (the reason for the new rule); run B: {RUN_B_RANGE} | runs A and B |
+| Shorter and longer race | 30 to 100 cycles | run A: 25 to 94, one race of 25 cycles at ss_cold sample 1 (the reason for the new rule); run B: 33 to 47 (tt and ss_cold, both samples) | runs A and B |
 | Overhead, last ring edge to next START | 30 ns or less | 26.2 ns (ff_cold) to 27.8 ns (ss_cold) | run A |
 | Counter settling, 255 to 256 | 2.9 ns budget at ss_hot | 1.50 ns (tt), 2.46 ns (ss_cold), 2.42 ns (ss_hot), 1.00 ns (ff_cold), 1.09 ns (ff_hot) | run A, sample bench |
 | Ring node frequency, all-zero configuration | 500 MHz or more | 485.2 MHz (tt), 286.8 MHz (ss_cold), 301.4 MHz (ss_hot), 748.1 MHz (ff_cold), 697.7 MHz (ff_hot); unmet at tt, ss_cold and ss_hot | run A, race bench, nominal devices |
