@@ -334,3 +334,12 @@ at 250 through the operating point and takes 5 s (2.460 ns against 2.472 ns coun
 ss_cold). Characterisation races last whole CLK periods laid out from the measured revolution, and the
 32 configuration buffers after the bridges are inverters with the complement from the co-simulation, 64
 devices fewer.
+
+A count one short at ff_cold
+----------------------------
+
+In the CI run of commit d76f7ce, ff_cold mismatch sample 1 published COUNT 40 for 41 ring cycles, in a race
+(configuration 0xcf827c66) whose low tap phase narrows. Every other race of that run and of the earlier
+runs counted exactly. The likely cause is that the tap buffer and the TSPC miss the last and narrowest low
+phase at ff_cold, which ``make pulse`` put at 122.3 ps counted against a 137.0 ps budget. This has not been
+confirmed by a run, and nothing is fixed yet. count_exact stands in signoff/pending with this case.
