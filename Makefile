@@ -6,7 +6,7 @@ PYTHON ?= python3
 RTL := $(wildcard rtl/*.sv)
 COSIM := build/rtl/auroraring_cosim.vvp
 
-.PHONY: all rtl test typ corners stage floor pulse synchronizer crossings signoff clean
+.PHONY: all rtl test typ corners stage floor pulse synchronizer crossings rules signoff clean
 
 all: rtl
 
@@ -50,6 +50,12 @@ synchronizer:
 	$(PYTHON) benches/synchronizer.py ripple tt ss_cold
 	$(PYTHON) benches/synchronizer.py timing ss_cold ss_hot
 	$(PYTHON) benches/synchronizer.py metastability tt ss_cold
+
+# LU.b and the wide-line spacing rules, measured on the drawn core
+CORE_GDS := build/gds/auroraring_core.gds
+
+rules:
+	$(PYTHON) layout/rules.py $(CORE_GDS) auroraring_core
 
 signoff: rtl
 	signoff run $(CONFIG) -j $(JOBS)
