@@ -6,7 +6,7 @@ PYTHON ?= python3
 RTL := $(wildcard rtl/*.sv)
 COSIM := build/rtl/auroraring_cosim.vvp
 
-.PHONY: all rtl test typ corners stage floor pulse synchronizer crossings rules signoff clean
+.PHONY: all rtl test typ corners stage floor pulse synchronizer crossings runt rules signoff clean
 
 all: rtl
 
@@ -50,6 +50,15 @@ synchronizer:
 	$(PYTHON) benches/synchronizer.py ripple tt ss_cold
 	$(PYTHON) benches/synchronizer.py timing ss_cold ss_hot
 	$(PYTHON) benches/synchronizer.py metastability tt ss_cold
+
+# runts at the tap, from the race of ff_cold mismatch sample 1 that ended in one
+RACE := build/ffcold/spec/sample/ff_cold_sample_1/first/race.txt
+
+$(RACE): rtl
+	signoff sim $(CONFIG) sample --corner ff_cold --samples 2 -j 2 --out build/ffcold
+
+runt: $(RACE)
+	$(PYTHON) benches/runt.py $(RACE) ff_cold tt ss_cold
 
 # LU.b and the wide-line spacing rules, measured on the drawn core
 CORE_GDS := build/gds/auroraring_core.gds

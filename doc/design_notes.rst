@@ -340,6 +340,57 @@ A count one short at ff_cold
 
 In the CI run of commit d76f7ce, ff_cold mismatch sample 1 published COUNT 40 for 41 ring cycles, in a race
 (configuration 0xcf827c66) whose low tap phase narrows. Every other race of that run and of the earlier
-runs counted exactly. The likely cause is that the tap buffer and the TSPC miss the last and narrowest low
-phase at ff_cold, which ``make pulse`` put at 122.3 ps counted against a 137.0 ps budget. This has not been
-confirmed by a run, and nothing is fixed yet. count_exact stands in signoff/pending with this case.
+runs counted exactly. The same race was run again with
+``signoff sim signoff/auroraring.toml sample --corner ff_cold --samples 2 -j 2`` and gave the same COUNT.
+The last low phases at the tap node were 288.9, 263.5 and 227.8 ps wide, and the one after them was a runt.
+It fell only to 0.543 V, 117 mV below VDD/2, for 64.8 ps, and the next ring node moved 0.18 V and never
+crossed. The runt is a ring cycle by the reading of the architecture, but the tap buffer never switched.
+
+The runt bench (``make runt``, ``benches/runt.py``) drives the tap buffer and counter with that waveform
+at nominal devices, scales the depth of the last pulse and bisects where the count changes. The inverted
+waveform gives a narrowing high phase. A runt is counted only once it passes VDD/2 by the figures below, so
+no tap buffer of this form counts a runt that barely crosses VDD/2. Its width at VDD/2 goes to zero with its
+depth, and an inverter that sees only a small overdrive for a few tens of picoseconds does not switch.
+
+==================================================  ==========  ===========  ==========  ===========
+Tap buffer (n/p widths in um, four stages)          ff_cold     ff_cold      ss_cold     ss_cold
+                                                    low phase   high phase   low phase   high phase
+==================================================  ==========  ===========  ==========  ===========
+0.5/0.7, 0.8/1.1, 1.3/1.8, 2.0/2.8 (the design)     258 mV      231 mV       320 mV      298 mV
+0.5/0.7, 0.3/0.42, 1.3/1.8, 2.0/2.8                 204 mV      204 mV       276 mV      276 mV
+0.3/0.42, 0.3/0.42, 0.8/1.1, 2.0/2.8                231 mV      231 mV       298 mV      298 mV
+==================================================  ==========  ===========  ==========  ===========
+
+The design's buffer needs 283 mV and 259 mV at tt. The best attempt gains about 50 mV, and it leaves the
+0.543 V runt uncounted. It also makes the third stage slower for full pulses, where ``make pulse`` has only
+2 ps of margin at ss_hot, so the buffer is unchanged. A runt's depth changes by about 0.6 V from one
+element to the next as the pulse dies, so a band of about 0.25 V is about 0.4 of an element. With the
+collapse equally likely at each of the 18 elements, about 2% of races end with a runt that the reading
+counts and the buffer does not. Of the races recorded in these notes and the design review, this one did,
+in the CI run and again in its repeat. count_exact stays in
+signoff/pending for this reason, with this race.
+
+Wide-line spacing and shielding
+-------------------------------
+
+The project's wide-line spacing measurement (``layout/rules.py``) first found no error between two wide
+Metal3 lines drawn 0.2 um apart. The wide lines are derived from the metal itself, so their edges coincide
+with metal edges, and with shielding on in ``Region.separation_check`` each line's own edge shields the
+gap. Shielding is now off. Both lines of a wide pair then report the same gap, so the markers are merged
+before they are counted, and ``test_two_wide_lines_count_once`` keeps the case.
+
+Tie reach and the disc
+----------------------
+
+LU.b is measured by growing the substrate ties by an inscribed polygon that stands in for a 20 um disc. A
+64-gon overstated a diagonal distance of 21.93 um as 21.96 um, so the disc now has 128 sides. It can
+understate the reach by up to 6 nm at 20 um and never overstates it. Square sizing, the default of
+``Region.sized`` on Manhattan shapes, would pass N+ up to 28 um away on a diagonal, and
+``test_tie_reach_is_euclidean`` guards against it.
+
+Worst distance search
+---------------------
+
+The worst LU.b distance is found by bisection on the disc radius. With every tie in every step, one far N+
+box in an array of 2,000 flip-flops took 93 s. Each step now uses only the ties within reach of the
+uncovered N+, and the same layout takes 6 s.
