@@ -6,7 +6,7 @@ PYTHON ?= python3
 RTL := $(wildcard rtl/*.sv)
 COSIM := build/rtl/auroraring_cosim.vvp
 
-.PHONY: all rtl test typ corners stage floor pulse synchronizer crossings signoff clean
+.PHONY: all rtl test typ corners core stage floor pulse synchronizer crossings signoff clean
 
 all: rtl
 
@@ -25,6 +25,11 @@ typ: rtl
 
 corners: rtl
 	signoff sim $(CONFIG) race skew sample current saturate pulse --corner $(CORNERS) -j $(JOBS) --out build/corners
+
+# drawn core: layout, DRC, LVS, extraction and the skew row
+core:
+	$(PYTHON) layout/auroraring_core.py
+	signoff run signoff/core.toml -j 2
 
 # benches outside CI, from a configuration that adds them and the crossing corners to the sign-off one
 DESIGN := benches/design.toml

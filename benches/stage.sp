@@ -2,6 +2,10 @@ one tunable stage between two stages, each inverter choice
 
 .include ../cells/auroraring_stage.spice
 
+* The stage netlist carries no wire loads since the core is drawn, so the stages here lack the 0.2 fF
+* that each rail, ground and inverter node had and the 0.1 fF to 0.5 fF on the decoder nodes. The ring
+* nodes keep 1 fF below, where the extracted core gives about 17.5 fF.
+
 vsupply vdd 0 {vdd}
 vground vss 0 0
 

@@ -31,27 +31,11 @@ xstage16 n16 n17 cfg30 cfg31 vdd vss auroraring_stage
 * tap at element 4, matched dummy at element 13
 xtap n4 tap vdd vss auroraring_tapbuf
 xdummy n13 dummy_out vdd vss auroraring_tapbuf
-xwire_dummy_out dummy_out vss cparasitic c=0.5f
-xclock_dummy_out dummy_out vss cparasitic c=2f  $ stands for the counter clock input
 
-* ring wires, longer at the two row ends
-xwire_n0 n0 vss cparasitic c=1f
-xwire_n1 n1 vss cparasitic c=1f
-xwire_n2 n2 vss cparasitic c=1f
-xwire_n3 n3 vss cparasitic c=1f
-xwire_n4 n4 vss cparasitic c=2f
-xwire_n5 n5 vss cparasitic c=1f
-xwire_n6 n6 vss cparasitic c=1f
-xwire_n7 n7 vss cparasitic c=1f
-xwire_n8 n8 vss cparasitic c=1f
-xwire_n9 n9 vss cparasitic c=1f
-xwire_n10 n10 vss cparasitic c=1f
-xwire_n11 n11 vss cparasitic c=1f
-xwire_n12 n12 vss cparasitic c=1f
-xwire_n13 n13 vss cparasitic c=2f
-xwire_n14 n14 vss cparasitic c=1f
-xwire_n15 n15 vss cparasitic c=1f
-xwire_n16 n16 vss cparasitic c=1f
-xwire_n17 n17 vss cparasitic c=1f
+* counter clock input on the dummy: the tspc's two main clock gate pairs, outputs left open
+xload_p1 load1 dummy_out vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as xp_x1 and xn_z2
+xload_n1 load1 dummy_out vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xload_p2 load2 dummy_out vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u  $ as xp_y and xn_y2
+xload_n2 load2 dummy_out vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 
 .ends

@@ -5,12 +5,6 @@ xbuf_n1 start_n start vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd
 xbuf_p1 start_n start vdd vdd sg13_lv_pmos w=0.9u l=0.13u ad=0.306p as=0.306p pd=2.48u ps=2.48u
 xbuf_n2 start_buf start_n vss vss sg13_lv_nmos w=2.4u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u  $ drives two wide nand gates
 xbuf_p2 start_buf start_n vdd vdd sg13_lv_pmos w=3.6u l=0.13u ad=1.224p as=1.224p pd=7.88u ps=7.88u
-xwire_start_n start_n vss cparasitic c=0.3f
-xwire_start_buf start_buf vss cparasitic c=0.5f
-
-* mirrored start routes of equal length
-xwire_route_a start_buf vss cparasitic c=1f
-xwire_route_b start_buf vss cparasitic c=1f
 
 * nand a, ring input on top so the ring edge sees a discharged middle node
 * The middle node is pulled to vdd while start is low. Left alone it creeps up by leakage through
@@ -20,7 +14,6 @@ xnand_a_p2 outa start_buf vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd
 xnand_a_n1 outa ina mid_a vss sg13_lv_nmos w=6.2u l=0.13u ad=2.108p as=2.108p pd=13.08u ps=13.08u  $ 0.8 um2 gate area sets the launch skew from mismatch
 xnand_a_n2 mid_a start_buf vss vss sg13_lv_nmos w=6.2u l=0.13u ad=2.108p as=2.108p pd=13.08u ps=13.08u  $ 0.8 um2 gate area sets the launch skew from mismatch
 xnand_a_pre mid_a start_buf vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ small, it has the whole gap between races
-xwire_mid_a mid_a vss cparasitic c=0.3f
 
 * nand b, mirror of nand a
 xnand_b_p1 outb inb vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -28,6 +21,5 @@ xnand_b_p2 outb start_buf vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd
 xnand_b_n1 outb inb mid_b vss sg13_lv_nmos w=6.2u l=0.13u ad=2.108p as=2.108p pd=13.08u ps=13.08u
 xnand_b_n2 mid_b start_buf vss vss sg13_lv_nmos w=6.2u l=0.13u ad=2.108p as=2.108p pd=13.08u ps=13.08u
 xnand_b_pre mid_b start_buf vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xwire_mid_b mid_b vss cparasitic c=0.3f
 
 .ends

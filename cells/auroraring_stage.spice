@@ -33,8 +33,9 @@ xbuf3_n pick3 pick3_n vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.6
 xbuf3_p pick3 pick3_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 
 * inverter 0, power-gated, behind its own gate
-* Junction areas take shared diffusion, 0.19 um a side where two devices meet, as drawn in
-* the core. Headers and footers are four fingers of the inverter width.
+* Junction areas take shared diffusion, 0.19 um a side where two devices meet. The drawn core
+* has wider regions at its 0.6 um gate pitch, and its extraction gives the real ones. Headers
+* and footers are four fingers of the inverter width.
 xhead0 rail0 pick0_n vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u  $ four times the inverter for the core area, six times gains about 3% at tt
 xinv0_p inv0 in rail0 vdd sg13_lv_pmos w=3u l=0.13u ad=0.57p as=0.57p pd=3.38u ps=3.38u  $ stage delay within 3% from 0.75 to 1.5 times these sizes
 xinv0_n inv0 in ground0 vss sg13_lv_nmos w=2.4u l=0.13u ad=0.456p as=0.456p pd=2.78u ps=2.78u  $ wider than 2 um to bring the ss_cold fall down to the rise
@@ -65,31 +66,5 @@ xinv3_n inv3 in ground3 vss sg13_lv_nmos w=2.4u l=0.13u ad=0.456p as=0.456p pd=2
 xfoot3 ground3 pick3 vss vss sg13_lv_nmos w=9.6u l=0.13u ng=4 ad=1.824p as=2.544p pd=11.12u ps=16.52u
 xgate3_n inv3 pick3 out vss sg13_lv_nmos w=1.8u l=0.13u ad=0.342p as=0.342p pd=2.18u ps=2.18u
 xgate3_p inv3 pick3_n out vdd sg13_lv_pmos w=2.4u l=0.13u ad=0.456p as=0.456p pd=2.78u ps=2.78u
-
-* wire loads
-xwire_rail0 rail0 vss cparasitic c=0.2f
-xwire_ground0 ground0 vss cparasitic c=0.2f
-xwire_inv0 inv0 vss cparasitic c=0.2f
-xwire_rail1 rail1 vss cparasitic c=0.2f
-xwire_ground1 ground1 vss cparasitic c=0.2f
-xwire_inv1 inv1 vss cparasitic c=0.2f
-xwire_rail2 rail2 vss cparasitic c=0.2f
-xwire_ground2 ground2 vss cparasitic c=0.2f
-xwire_inv2 inv2 vss cparasitic c=0.2f
-xwire_rail3 rail3 vss cparasitic c=0.2f
-xwire_ground3 ground3 vss cparasitic c=0.2f
-xwire_inv3 inv3 vss cparasitic c=0.2f
-xwire_nor0 nor0 vss cparasitic c=0.1f
-xwire_nand1 nand1 vss cparasitic c=0.1f
-xwire_nand2 nand2 vss cparasitic c=0.1f
-xwire_nand3 nand3 vss cparasitic c=0.1f
-xwire_pick0 pick0 vss cparasitic c=0.5f
-xwire_pick1 pick1 vss cparasitic c=0.5f
-xwire_pick2 pick2 vss cparasitic c=0.5f
-xwire_pick3 pick3 vss cparasitic c=0.5f
-xwire_pick0_n pick0_n vss cparasitic c=0.5f
-xwire_pick1_n pick1_n vss cparasitic c=0.5f
-xwire_pick2_n pick2_n vss cparasitic c=0.5f
-xwire_pick3_n pick3_n vss cparasitic c=0.5f
 
 .ends

@@ -13,8 +13,4 @@ xp3 s3 s2 vdd vdd sg13_lv_pmos w=1.8u l=0.13u ad=0.612p as=0.612p pd=4.28u ps=4.
 xn4 out s3 vss vss sg13_lv_nmos w=2.0u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ tspc clock gates and the tap wire, about 9 fF
 xp4 out s3 vdd vdd sg13_lv_pmos w=2.8u l=0.13u ad=0.952p as=0.952p pd=6.28u ps=6.28u
 
-* wire loads
-xwire_s1 s1 vss cparasitic c=0.2f
-xwire_s2 s2 vss cparasitic c=0.2f
-xwire_s3 s3 vss cparasitic c=0.2f
 .ends
