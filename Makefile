@@ -6,7 +6,7 @@ PYTHON ?= python3
 RTL := $(wildcard rtl/*.sv)
 COSIM := build/rtl/auroraring_cosim.vvp
 
-.PHONY: all rtl test typ corners stage floor pulse synchronizer crossings runt rules signoff clean
+.PHONY: all rtl test typ corners gds core stage floor pulse synchronizer crossings runt rules signoff clean
 
 all: rtl
 
@@ -25,6 +25,15 @@ typ: rtl
 
 corners: rtl
 	signoff sim $(CONFIG) race skew sample current saturate pulse --corner $(CORNERS) -j $(JOBS) --out build/corners
+
+# drawn core: layout, DRC, LVS, extraction and the skew row
+CORE_GDS := build/gds/auroraring_core.gds
+
+gds:
+	$(PYTHON) layout/auroraring_core.py
+
+core: gds
+	signoff run signoff/core.toml -j 2
 
 # benches outside CI, from a configuration that adds them and the crossing corners to the sign-off one
 DESIGN := benches/design.toml
@@ -61,9 +70,7 @@ runt: $(RACE)
 	$(PYTHON) benches/runt.py $(RACE) ff_cold tt ss_cold
 
 # LU.b and the wide-line spacing rules, measured on the drawn core
-CORE_GDS := build/gds/auroraring_core.gds
-
-rules:
+rules: gds
 	$(PYTHON) layout/rules.py $(CORE_GDS) auroraring_core
 
 signoff: rtl
