@@ -42,10 +42,10 @@ AIM_GAP_ELEMENTS = 4.5
 # bench checks two configurations of each sign and re-aims with two more where neither lands well.
 PICKS_PER_SIGN = 2
 
-# Revolution periods used only to lay out the register writes of the characterisation and check runs, from
-# the sample bench's nominal runs (tt, ss_cold, ff_cold) and the race bench scaled alike (ss_hot, ff_hot).
-# A run whose races end up with too few revolutions fails.
-REVOLUTION_ESTIMATE = {"tt": 2.13e-9, "ss_cold": 3.54e-9, "ss_hot": 3.42e-9, "ff_cold": 1.37e-9, "ff_hot": 1.48e-9}
+# Revolution periods used only to lay out the register writes of the characterisation and check runs. They
+# are the sample bench's periods on the schematic core, scaled by the race bench's ring frequency on the
+# schematic and on the extracted core. A run whose races end up with too few revolutions fails.
+REVOLUTION_ESTIMATE = {"tt": 2.72e-9, "ss_cold": 4.59e-9, "ss_hot": 4.45e-9, "ff_cold": 1.72e-9, "ff_hot": 1.87e-9}
 REVOLUTION_DEFAULT = 4.5e-9
 
 STAGE_ELEMENTS = [stage if stage <= 8 else stage + 1 for stage in range(1, 17)]
