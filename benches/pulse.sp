@@ -75,9 +75,9 @@ save v(vdd) v(sweep_flag) v(n3) v(n4) v(n5) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) 
 + v(xcounter.xbit0.z)
 
 let pulses = 5
-let period = 1.2n
+let period = 2n
 let first = 1.5n
-let widest = 500p
+let widest = 1n
 alterparam pulses = $&pulses
 alterparam period = $&period
 alterparam first = $&first
