@@ -394,3 +394,49 @@ Worst distance search
 The worst LU.b distance is found by bisection on the disc radius. With every tie in every step, one far N+
 box in an array of 2,000 flip-flops took 93 s. Each step now uses only the ties within reach of the
 uncovered N+, and the same layout takes 6 s.
+
+Drawn core
+----------
+
+The core is drawn by ``layout/auroraring_core.py`` as two rows of nine tiles, each stage tile 30.1 um by
+9.05 um with its devices in one row. ``make core`` gives zero DRC errors, an LVS match and
+injection_skew_core met at every corner (worst of 30 samples 1.81 ps at tt, 3.33 ps at ss_cold, 3.63 ps
+at ss_hot, 0.96 ps at ff_cold and 1.01 ps at ff_hot). Three slips were found on the way. The START route
+from the centre of the array was first drawn away from the riser, so LVS split start_buf into three nets.
+The metal2 segment now runs from the riser to the centre, and the turned copy of the tile completes it to
+NAND B. The bottom half of the row-end cell had no NWell where the ntap of the neighbouring stage tile
+ends, which gave six NW.e errors, so a short NWell piece now continues the well. The NAND output via sat
+on a stripe that ended 0.05 um short of the Via1 endcap (V1.c, V1.c1), and the stripe was extended by
+0.2 um.
+
+Ring nodes heavier than planned
+-------------------------------
+
+Each drawn ring node carries about 17.5 fF of wiring and coupling (19.7 fF at the tap and the dummy),
+against the 1 fF of the plan. A node is the output track of one stage and the input track of the next,
+about 43 um of metal2 at minimum pitch beside the select tracks and the neighbouring ring node. On stage
+2's output, 3.4 fF is coupling to pick3, 2.1 fF each to n1 and n3 and 1.4 fF to cfg3, and only about 2 fF
+goes to the rails. With the extracted core the race bench gives 379.7 MHz at tt, 221.1 MHz at ss_cold,
+231.8 MHz at ss_hot, 594.5 MHz at ff_cold and 553.0 MHz at ff_hot
+(``signoff sim signoff/auroraring.toml race``, nominal devices), against 485.2, 286.8, 301.4, 748.1 and
+697.7 MHz on the schematic with the plan's loads. The ring stays above the 200 MHz that the stop rule
+needs but below the 250 MHz budget at ss_cold and ss_hot. The core also takes 5,062 um2 against 2,000 um2.
+A folded tile, two inverters over two with the decoder beside them, would roughly halve the track lengths
+and the width of the array.
+
+Planted layout fault
+--------------------
+
+A START route B drawn longer does not move the skew in this extraction, which is capacitance only. Both
+routes belong to one node without resistance, so extra wire on either delays both launches alike. The
+planted layout fault is therefore an LVS slip, the missing lower via of the ring turn
+(``tests/cases/ring_turn_via.patch``), which opens the ring at both row ends.
+
+Retention run with the drawn loads
+----------------------------------
+
+With the ring nodes of the pulse bench at the extracted 17.5 fF, its retention run counted wrong in all
+four stops at ss_hot. Its five 500 ps pulses every 1.2 ns came through stages of about 300 ps too narrow to
+count, so the count was short before the first stop. The retention run now sends 1 ns pulses every 2 ns,
+and ``signoff sim signoff/auroraring.toml pulse --corner ss_hot,ff_cold,ss_cold`` gives no hold errors at
+the three corners.

@@ -412,6 +412,12 @@ Where the runs differ from the plan
   corners, saturation bench).
 - The adopted stage has footers of 9.6 um against the 8 um that the core area assumed, so the area is
   checked again when the core is drawn.
+- The drawn ring nodes carry about 17.5 fF of wiring against the plan's 1 fF, and the ring runs 379.7 MHz
+  at tt and 221.1 MHz at ss_cold on the extracted core (race bench), below the 250 MHz budget at the slow
+  corners.
+- The drawn core takes 5,062 um2 against the 2,000 um2 budget (``make core``).
+- The tap buffer counts a runt at the tap node only 0.2 V to 0.3 V past VDD/2 (``make runt``), so a race
+  that ends in a shallower runt counts one cycle short of the reading.
 
 
 Crossings
