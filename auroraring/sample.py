@@ -283,7 +283,9 @@ def preset_lines(count):
 
 
 def settle_deck(setting):
-    """The counter alone, preset near 255 and stepped to 256 by a tap-like clock, to time the 255-to-256 ripple."""
+    """The counter alone, preset near 255 and stepped to 256 by a tap-like clock, to time the 255-to-256 ripple.
+
+    The tap buffer comes from its own file, because the extracted core is flat and defines none."""
     bits = " ".join(f"q{bit}" for bit in range(9))
     edges = 256 - SETTLE_PRESET
     # D input of the first synchronizer flop, 1.55 fF in the kit's typical Liberty
@@ -292,6 +294,7 @@ def settle_deck(setting):
 .include {setting.header}
 .include {setting.netlist}
 .include {setting.kit_cells}
+.include {setting.root / "cells/auroraring_tapbuf.spice"}
 
 vdd vdd 0 {{vdd}}
 vdrive drive 0 {{vdd}}

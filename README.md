@@ -18,8 +18,15 @@ transmission-gate 4:1 mux, so a controller can tune the ring until the mean coun
                              └────────────────────────────┘
 ```
 
-Every block is a schematic with estimated wire loads. Nothing is drawn yet, and the controller has its
-sampler in manual mode only (the tuner, the model and the layout come later).
+The core (ring and injector) is drawn and signed off on its own. The counter and synchronizer are
+schematics with estimated wire loads, and the controller has its sampler in manual mode only (the tuner,
+the model and the controller's flow come later).
+
+![auroraring_core](doc/auroraring_core.png)
+
+The plot is drawn by `python3 layout/plot_core.py` from build/gds/auroraring_core.gds, which
+`python3 layout/auroraring_core.py` (or `make gds`) writes. The core is two rows of nine tiles, 273.6 um by
+18.5 um: stages 13 to 16, NAND A and stages 1 to 4 along the top, and the point-symmetric image below.
 
 ## Results
 
