@@ -440,3 +440,24 @@ four stops at ss_hot. Its five 500 ps pulses every 1.2 ns came through stages of
 count, so the count was short before the first stop. The retention run now sends 1 ns pulses every 2 ns,
 and ``signoff sim signoff/auroraring.toml pulse --corner ss_hot,ff_cold,ss_cold`` gives no hold errors at
 the three corners.
+
+Settling run on the extracted core
+----------------------------------
+
+The first CI run with the core's layout key (commit af6dd99) failed every sample. The settling run drives
+the counter through the tap buffer alone, and it took the buffer's subcircuit from the netlist that
+signoff writes. The extracted core is flat and defines no tap buffer, so ngspice stopped on an unknown
+subcircuit. The settling run now includes cells/auroraring_tapbuf.spice itself. The characterisation races
+of that run were read afterwards, and gave revolutions of 2.667 ns at tt, 4.570 ns at ss_cold, 4.366 ns at
+ss_hot, 1.698 ns at ff_cold and 1.816 ns at ff_hot (sample 1, sample 2 at ff_hot), within 2% of the
+estimates that lay out the register writes.
+
+Injection skew on the extracted core
+------------------------------------
+
+In the same CI run the skew bench of the whole circuit gave 5.149 ps at ss_cold mismatch sample 14, against
+the 5 ps limit, and 4.78 ps at ss_hot on the same sample. Every other sample stayed within 3.80 ps, and the
+schematic with the plan's loads gave 3.83 ps worst. The core alone (``make core``) gives 3.33 ps worst at
+ss_cold, on its own 30 draws, because its netlist and so its draws differ. The skew comes from mismatch in
+the two NANDs, whose pull-downs are drawn as four 1.55 um fingers each. More gate area in them is the fix,
+and it needs the NAND tile redrawn, so injection_skew stands in signoff/pending.
