@@ -399,6 +399,28 @@ inverters. An earlier deck of the same netlist, before the configuration buffers
 with other draws, gave 5.28 ps on sample 1, above the budget; the budget is checked again when the sizes
 are frozen for the layout.
 
+The drawn core
+~~~~~~~~~~~~~~
+
+``make core`` draws the core with ``layout/auroraring_core.py`` and runs ``signoff run signoff/core.toml``
+on it. DRC has zero errors, LVS matches, the planted layout fault (the missing via of the ring turn) fails
+LVS, and injection_skew_core is met on the extracted core alone at every corner:
+
+=========  ===============  ==============
+Corner     Worst of 30      Mean of 30
+=========  ===============  ==============
+tt         1.81 ps          0.76 ps
+ss_cold    3.33 ps          1.42 ps
+ss_hot     3.63 ps          1.40 ps
+ff_cold    0.96 ps          0.45 ps
+ff_hot     1.01 ps          0.48 ps
+=========  ===============  ==============
+
+The core is 273.6 um by 18.5 um (5,062 um2 against 2,000 um2), and ``make rules`` finds no LU.b or
+wide-line spacing error in it (136 N+ areas, one continuous substrate tie). Its wiring is 1,630.7 fF in
+all, about 17.5 fF on each ring node. With the core's layout key, every bench of signoff/auroraring.toml
+simulates the extracted core.
+
 Where the runs differ from the plan
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
