@@ -30,38 +30,45 @@ The plot is drawn by `python3 layout/plot_core.py` from build/gds/auroraring_cor
 
 ## Results
 
-All figures come from the schematic, none from an extracted layout or the model. "Run A" is
-`signoff run signoff/auroraring.toml -j 8` at commit 6824f90, which took 48 minutes on 8 cores. The sample
-bench's choice of configurations changed after run A (two checked configurations of each sign, see the
-design notes), and "run B" is `signoff sim signoff/auroraring.toml sample --corner ss_cold,tt --samples 2`
-on that rule. The sample bench uses `set xtrtol=7` and a 50 ps maximum step in every whole-circuit run.
-Mismatch samples are signoff's seeds 1 and 2 (1 to 30 for the skew). A figure that misses its limit is
-listed in signoff/pending with its reason.
+The whole-circuit benches of signoff/auroraring.toml simulate the extracted core (capacitance only) with the
+counter and synchronizer schematics. "Run C" is the CI run of commit af6dd99 (`.ci/run` on a clean clone,
+which runs `signoff run signoff/auroraring.toml` with 12 jobs on 8 cores); its sample bench stopped in
+the settling run, and its other benches are unchanged since. "Core" is `make core` (`signoff run
+signoff/core.toml`). Earlier figures on the schematic with the plan's estimated wire loads are in the
+design review ("run A", commit 6824f90). The sample bench uses `set xtrtol=7` and a 50 ps maximum step in
+every whole-circuit run. Mismatch samples are signoff's seeds 1 and 2 (1 to 30 for the skew). A figure that
+misses its limit is listed in signoff/pending with its reason.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| COUNT minus ring cycles, two races a sample | 0 | 0 in all 20 races of run A (every corner, both samples) and in all 8 races of run B | runs A and B |
-| Shorter and longer race | 30 to 100 cycles | run A: 25 to 94, one race of 25 cycles at ss_cold sample 1 (the reason for the new rule); run B: 33 to 47 (tt and ss_cold, both samples) | runs A and B |
-| Overhead, last ring edge to next START | 30 ns or less | 26.2 ns (ff_cold) to 27.8 ns (ss_cold) | run A |
-| Counter settling, 255 to 256 | 2.9 ns budget at ss_hot | 1.50 ns (tt), 2.46 ns (ss_cold), 2.42 ns (ss_hot), 1.00 ns (ff_cold), 1.09 ns (ff_hot) | run A, sample bench |
-| Ring node frequency, all-zero configuration | 500 MHz or more | 485.2 MHz (tt), 286.8 MHz (ss_cold), 301.4 MHz (ss_hot), 748.1 MHz (ff_cold), 697.7 MHz (ff_hot); unmet at tt, ss_cold and ss_hot | run A, race bench, nominal devices |
-| Ring node frequency, tuned configuration | 500 MHz or more | 485.7 MHz and 484.8 MHz (tt, samples 1 and 2), on a stand-in configuration; unmet | run A, race bench |
-| Ring node frequency in the whole circuit, slowest race | 250 MHz budget | 281 MHz (ss_cold) | run A, sample bench |
-| Injection skew | 5 ps or less | worst 3.83 ps (ss_cold, sample 3); 1.80 ps (tt), 3.01 ps (ss_hot), 1.14 ps (ff_cold), 0.99 ps (ff_hot) | run A, skew bench, 30 samples a corner |
-| Supply current while racing, tt | 1 mA or less | 673.9 uA | run A, current bench, nominal devices |
-| Counter held at 511 for 40 ns, running and stopped | 0 failed checks | 0 at every corner | run A, saturate bench (row of the project's own) |
-| Count held with the tap stopped for 40 ns | 0 errors | 0 at every corner | run A, pulse bench (row of the project's own) |
-| Outputs unknown after reset | 0 | 0 | run A, logic bench (reset test) |
-| Element sigma(t_f - t_r), stage inverters | 2.5 ps to 5 ps budget at ss_cold | 4.33 ps and 4.54 ps (ss_cold), 2.43 ps and 2.39 ps (tt) | run A, sample bench |
-| Stage delay, mean of rise and fall | 210 ps budget at ss, 116 ps at tt | 210.4 ps (ss_cold), 204.9 ps (ss_hot), 127.8 ps (tt) | `make stage` |
-| Shortest tap phase counted | 2 stage delays / 1.3 | 325.2 ps high and 307.3 ps low against 327.1 ps (ss_hot), 123.6 ps and 122.3 ps against 137.0 ps (ff_cold) | `make pulse` |
+| Ring node frequency, all-zero configuration | 500 MHz or more | 379.7 MHz (tt), 221.1 MHz (ss_cold), 231.8 MHz (ss_hot), 594.5 MHz (ff_cold), 553.0 MHz (ff_hot); unmet at tt, ss_cold and ss_hot | run C, race bench, nominal devices |
+| Ring node frequency, tuned configuration | 500 MHz or more | 381.6 MHz and 380.3 MHz (tt, samples 1 and 2), on a stand-in configuration; unmet | run C, race bench |
+| Injection skew, whole circuit | 5 ps or less | worst 5.149 ps (ss_cold, sample 14), unmet; 4.78 ps (ss_hot), 2.66 ps (tt), 1.53 ps (ff_cold), 1.45 ps (ff_hot) | run C, skew bench, 30 samples a corner |
+| Injection skew, core alone | 5 ps or less | worst 3.33 ps (ss_cold), 3.63 ps (ss_hot), 1.81 ps (tt), 0.96 ps (ff_cold), 1.01 ps (ff_hot) | core, 30 samples a corner |
+| DRC, LVS of the core | clean, match | 0 errors, match | core |
+| LU.b and wide-line spacing of the core | 0 | 0 | `make rules` |
+| Core area, ring and injector | 2,000 um2 budget | 5,062 um2 (273.6 um by 18.5 um), unmet | `make core` |
+| Supply current while racing, tt | 1 mA or less | 672.5 uA | run C, current bench, nominal devices |
+| Counter held at 511 for 40 ns, running and stopped | 0 failed checks | 0 at every corner | run C, saturate bench (row of the project's own) |
+| Count held with the tap stopped for 40 ns | 0 errors | 0 at every corner | run C, pulse bench (row of the project's own) |
+| Outputs unknown after reset | 0 | 0 | run C, logic bench (reset test) |
+| Element sigma(t_f - t_r), stage inverters | 2.5 ps to 5 ps budget at ss_cold | 4.44 ps and 6.57 ps (ss_cold), 2.59 ps and 3.89 ps (tt) | run C, sample bench characterisation |
+| Counter settling, 255 to 256 | 2.9 ns budget at ss_hot | 1.50 ns (tt), 2.46 ns (ss_cold), 2.42 ns (ss_hot), 1.00 ns (ff_cold), 1.09 ns (ff_hot) | CI run of d56ebd6, sample bench |
+| Stage delay, mean of rise and fall | 210 ps budget at ss, 116 ps at tt | 210.4 ps (ss_cold), 204.9 ps (ss_hot), 127.8 ps (tt), with the plan's loads | `make stage` |
+| Shortest tap phase counted | 2 stage delays / 1.3 | 325.2 ps high and 307.3 ps low against 327.1 ps (ss_hot), 123.6 ps and 122.3 ps against 137.0 ps (ff_cold), with the plan's loads | `make pulse` |
+| Runt at the tap counted | | 0.2 V to 0.3 V past VDD/2 at ff_cold, tt and ss_cold | `make runt` |
 | Stop rule, races cut short | 0 | 0 of 8,000 (four revolution periods); the two-read rule as a planted [[fault]] cuts 3,413 | `make test`, `signoff run` (faults) |
 | Synchronizer flop time constant | | 63.4 ps (tt), 266 ps (ss_cold); mean time between failures 1.7 ms at ss_cold | `make synchronizer` |
 
+COUNT against the ring cycles, the race lengths and the overhead come from the CI run of commit d56ebd6,
+which is reported in the project's issue notes. On the schematic with the plan's loads, COUNT was exact in
+all 20 races of run A, and one race at ff_cold counted one short in a later CI run, because it ended in a
+runt at the tap (design notes).
+
 The ring-frequency rows are unmet at tt, ss_cold and ss_hot. No 4:1 transmission-gate stage reaches 500 MHz
-at the slow corners in this kit, and three attempts with the analysis are in the design notes. The model,
-tuner, layout and controller flow are not built yet, so their rows stay open. Every open row stands in
-signoff/pending with its reason.
+at the slow corners in this kit, and the drawn ring nodes carry about 17.5 fF of wiring against the 1 fF of
+the plan. The model, tuner and controller flow are not built yet, so their rows stay open. Every open row
+stands in signoff/pending with its reason.
 
 ## Use
 
@@ -84,7 +91,9 @@ co-simulation smoke test and the Python tests), `make stage` and `make floor` (s
 transmission-gate resistance at tt, ss_cold and ss_hot), `make pulse` (pulse-width sweep of tap buffer and
 counter at ss_hot and ff_cold), `make synchronizer` (ripple delays, synchronizer timing, flop time
 constant), `make crossings` (the shortest benches at the crossings of the specification's ranges) and
-`make corners` (race, skew, sample and current at every corner, as in CI). The benches outside CI take their
+`make corners` (race, skew, sample and current at every corner, as in CI), `make gds` and `make core` (the
+drawn core and its own sign-off), `make rules` (LU.b and wide-line spacing on the core's GDS) and `make runt`
+(runts at the tap into the tap buffer and counter). The benches outside CI take their
 configuration from benches/design.toml, which adds them and two crossing corners to the sign-off one.
 
 ## Layout of the repository
@@ -93,8 +102,9 @@ configuration from benches/design.toml, which adds them and two crossing corners
 |---|---|
 | cells/ | one SPICE subcircuit a block: stage, injector, tap buffer, core, TSPC, counter, synchronizer, controller wrapper, top level |
 | rtl/ | controller and sampler in SystemVerilog, and the d_cosim wrapper |
-| benches/ | ngspice decks of the race, skew, supply current, saturation, pulse, stage and floor benches, the synchronizer benches, and the configuration of the benches outside CI |
+| benches/ | ngspice decks of the race, skew (whole circuit and core alone), supply current, saturation, pulse, stage and floor benches, the synchronizer and runt benches, and the configuration of the benches outside CI |
+| layout/ | gdstk script of the core, its plot, and the project's own measurement of LU.b and the wide-line spacing rules |
 | auroraring/ | waveform measurements, the sample bench and the logic bench driver |
 | tests/ | Python tests, Icarus tests (tests/rtl) and the project's own test inputs (tests/cases) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the IP and of the core alone, the locked limits and the pending list |
 | doc/ | design review and design notes |
