@@ -461,3 +461,12 @@ schematic with the plan's loads gave 3.83 ps worst. The core alone (``make core`
 ss_cold, on its own 30 draws, because its netlist and so its draws differ. The skew comes from mismatch in
 the two NANDs, whose pull-downs are drawn as four 1.55 um fingers each. More gate area in them is the fix,
 and it needs the NAND tile redrawn, so injection_skew stands in signoff/pending.
+
+A second runt, at ss_hot
+------------------------
+
+In the CI run of commit d56ebd6 on the extracted core, ss_hot mismatch sample 2 published COUNT 41 for 42
+ring cycles, in a race (configuration 0x651605e5) whose low tap phase narrows. Its last low phase at the tap
+was a runt that fell to 0.441 V, 99 mV below VDD/2, and the next ring node never crossed. This is the runt
+of the ff_cold case, inside the band that the tap buffer does not count. The other 19 races of the run
+counted exactly.

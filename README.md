@@ -60,10 +60,12 @@ misses its limit is listed in signoff/pending with its reason.
 | Stop rule, races cut short | 0 | 0 of 8,000 (four revolution periods); the two-read rule as a planted [[fault]] cuts 3,413 | `make test`, `signoff run` (faults) |
 | Synchronizer flop time constant | | 63.4 ps (tt), 266 ps (ss_cold); mean time between failures 1.7 ms at ss_cold | `make synchronizer` |
 
-COUNT against the ring cycles, the race lengths and the overhead come from the CI run of commit d56ebd6,
-which is reported in the project's issue notes. On the schematic with the plan's loads, COUNT was exact in
-all 20 races of run A, and one race at ff_cold counted one short in a later CI run, because it ended in a
-runt at the tap (design notes).
+In the CI run of commit d56ebd6 on the extracted core, COUNT equalled the ring cycles in 19 of 20 races.
+The miss, at ss_hot sample 2, ended in a runt at the tap node that fell to 0.441 V, and the reading counted
+it while the tap buffer did not (unmet, listed). The races ran 32 to 62 cycles, and the overhead was 26.2 ns
+to 27.8 ns in the nine samples read before that run finished. On the schematic with the plan's loads, COUNT
+was exact in all 20 races of run A, and one race at ff_cold counted one short in a later CI run, for the
+same reason (design notes).
 
 The ring-frequency rows are unmet at tt, ss_cold and ss_hot. No 4:1 transmission-gate stage reaches 500 MHz
 at the slow corners in this kit, and the drawn ring nodes carry about 17.5 fF of wiring against the 1 fF of
