@@ -468,5 +468,5 @@ A second runt, at ss_hot
 In the CI run of commit d56ebd6 on the extracted core, ss_hot mismatch sample 2 published COUNT 41 for 42
 ring cycles, in a race (configuration 0x651605e5) whose low tap phase narrows. Its last low phase at the tap
 was a runt that fell to 0.441 V, 99 mV below VDD/2, and the next ring node never crossed. This is the runt
-of the ff_cold case, inside the band that the tap buffer does not count. The other 17 races of the run that
-had finished when it was read counted exactly, and ss_hot sample 1 was still running.
+of the ff_cold case, inside the band that the tap buffer does not count. The other 19 races of the run counted
+exactly.

@@ -60,11 +60,10 @@ misses its limit is listed in signoff/pending with its reason.
 | Stop rule, races cut short | 0 | 0 of 8,000 (four revolution periods); the two-read rule as a planted [[fault]] cuts 3,413 | `make test`, `signoff run` (faults) |
 | Synchronizer flop time constant | | 63.4 ps (tt), 266 ps (ss_cold); mean time between failures 1.7 ms at ss_cold | `make synchronizer` |
 
-In the CI run of commit d56ebd6 on the extracted core, COUNT equalled the ring cycles in 17 of the 18 races
-that had finished when the figures were read (ss_hot sample 1 was still running).
+In the CI run of commit d56ebd6 on the extracted core, COUNT equalled the ring cycles in 19 of 20 races.
 The miss, at ss_hot sample 2, ended in a runt at the tap node that fell to 0.441 V, and the reading counted
-it while the tap buffer did not (unmet, listed). The races ran 32 to 62 cycles, and the overhead was 26.2 ns
-to 27.8 ns in those nine samples. On the schematic with the plan's loads, COUNT
+it while the tap buffer did not (unmet, listed). The races ran 32 to 63 cycles, and the overhead was 26.2 ns
+to 27.8 ns. That run took 81 minutes on 8 cores, over the 45 minute aim. On the schematic with the plan's loads, COUNT
 was exact in all 20 races of run A, and one race at ff_cold counted one short in a later CI run, for the
 same reason (design notes).
 
