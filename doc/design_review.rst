@@ -100,9 +100,9 @@ finding in this project. Results of the recorded runs follow the table.
        both polarities.
      - Rows count_exact_typical and count_exact at every corner with both mismatch samples. Every
        sample bench run prints the narrowing phase of each race, and the bench fails unless one is high
-       and one low. ``make pulse`` sweeps both polarities. The race of ff_cold mismatch sample 1 whose
-       low phase narrows ends in a runt at the tap that the counter misses (``make runt``), so
-       count_exact is unmet there and listed.
+       and one low. ``make pulse`` sweeps both polarities. Races whose low phase narrows ended in a
+       runt at the tap that the counter misses (``make runt``), at ff_cold sample 1 on the schematic
+       and at ss_hot sample 2 on the extracted core, so count_exact is unmet and listed.
    * - S2
      - Races aimed near 35 and 60 cycles never ripple from 255 to 256 and end at a random CLK phase, so
        the measured overhead leaves out the worst settling and the worst wait.
