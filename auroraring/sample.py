@@ -658,8 +658,9 @@ def checked_races(setting, name, picks, collapse_gap):
 def main():
     setting = Setting()
     prepare(setting)
+    options = re.findall(r"(?im)^\.options?\s+(.*)$", setting.header.read_text())
     print(f"# {setting.corner} sample {setting.seed}: every whole-circuit run with set xtrtol={XTRTOL}, "
-          f"maximum step {MAX_STEP * 1e12:.0f} ps", flush=True)
+          f"maximum step {MAX_STEP * 1e12:.0f} ps, options {' '.join(options) or 'none'}", flush=True)
     settle, (fall, rise) = in_parallel((settle_time, (setting,)), (characterise, (setting,)))
     revolution = float(np.mean(np.sum(fall + rise, axis=1) / 2))
     collapse_gap = AIM_GAP_ELEMENTS * float(np.mean((fall + rise) / 2))

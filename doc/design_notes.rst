@@ -458,9 +458,21 @@ Injection skew on the extracted core
 In the same CI run the skew bench of the whole circuit gave 5.149 ps at ss_cold mismatch sample 14, against
 the 5 ps limit, and 4.78 ps at ss_hot on the same sample. Every other sample stayed within 3.80 ps, and the
 schematic with the plan's loads gave 3.83 ps worst. The core alone (``make core``) gives 3.33 ps worst at
-ss_cold, on its own 30 draws, because its netlist and so its draws differ. The skew comes from mismatch in
-the two NANDs, whose pull-downs are drawn as four 1.55 um fingers each. More gate area in them is the fix,
-and it needs the NAND tile redrawn, so injection_skew stands in signoff/pending.
+ss_cold, on its own 30 draws, because its netlist and so its draws differ.
+
+The NAND pull-downs were first widened from four 1.55 um fingers to four 2.4 um fingers (6.2 um to 9.6 um a
+device, the full height of the nmos band). The whole circuit then gave 3.69 ps worst at ss_cold, but the
+core alone gave 5.61 ps at ss_cold sample 5, and on the schematic the spread at ss_cold did not move
+(sigma of the skew 1.00 ps before and 1.07 ps after, same draws). The wider START devices load the START
+buffer, so the START edge at the NANDs became slower and each millivolt of threshold mismatch cost more
+time. Runs with the kit's mismatch switched off device by device (``mm_ok=0``, schematic, ss_cold, 30
+samples, not kept) put almost the whole skew in the injector: 0.14 ps sigma with the injector exact, and
+0.94 ps from the two START devices of the NANDs alone, against 0.25 ps from the two ring-input devices.
+The START buffer is now twice as wide in its first stage (1.2/1.8 um) and its second stage fills the
+bands (4.8/6.0 um in two fingers). On the schematic at ss_cold the sigma fell from 1.07 ps to 0.80 ps on
+the same draws and the launch came 35 ps sooner. With both changes drawn, ``signoff sim
+signoff/auroraring.toml skew --samples 30`` at every corner gives 2.83 ps worst (ss_hot, sample 6), and the
+ring frequency of the race bench moved by less than 0.5%.
 
 A second runt, at ss_hot
 ------------------------
@@ -470,3 +482,52 @@ ring cycles, in a race (configuration 0x651605e5) whose low tap phase narrows. I
 was a runt that fell to 0.441 V, 99 mV below VDD/2, and the next ring node never crossed. This is the runt
 of the ff_cold case, inside the band that the tap buffer does not count. The other 19 races of the run counted
 exactly.
+
+Planted circuit fault
+---------------------
+
+A slip in the schematic alone fails LVS before any bench runs, so the planted circuit fault
+(``tests/cases/weak_nand_b.patch``) is drawn into both views. NAND B is placed from a second copy of the
+NAND tile with 0.6 um pull-down fingers, and its two pull-down devices in the injector schematic are sized
+to match. LVS passes, and ``signoff sim signoff/core.toml skew --samples 2`` gave 48.4 ps to 48.6 ps at tt
+and 62.8 ps to 63.0 ps at ss_cold. It is a [[fault]] of signoff/core.toml that must fail
+injection_skew_core.
+
+Integration method
+------------------
+
+The first 40 ns of the check run of tt sample 1 from the CI run of commit d56ebd6 were run again with other
+settings (one race, configuration 0xb828b4cd). With gear, reltol 1e-5 and a 5 ps maximum step the high tap
+phase grew by 5.4 ps to 5.8 ps a revolution from the second revolution on, and the trapezoidal method with
+the same settings agreed within 0.1 ps. The settings of every run so far, gear with reltol 1e-4 and a 50 ps
+maximum step, gave -0.3 ps to 2.6 ps, so the numerical damping of gear took most of Delta away. The
+trapezoidal method with reltol 1e-4 and a 50 ps maximum step gave 5.2 ps to 6.1 ps and took 128 s of CPU,
+against 172 s with gear. Gear with reltol 1e-3 took 83 s and gave 3.6 ps to 8.5 ps. The revolution was
+2.649 ns with gear, 2.642 ns with the trapezoidal method and 2.635 ns in the reference runs.
+
+Every simulation of signoff/auroraring.toml and signoff/core.toml now uses the trapezoidal method with
+reltol 1e-4. The race, skew, current, pulse and saturate benches ran at every corner with it and no run
+stopped, the ring frequency moved by 0.3% or less and the supply current at tt by 1%. The earlier figures of
+the sample bench (race lengths and checks) were taken with gear and carry its error in Delta.
+
+
+CI time on the extracted core
+-----------------------------
+
+The CI run of commit d56ebd6 took 81 minutes and 600 minutes of CPU on 8 cores, against the 45 minute aim,
+and the spec check alone took 80 minutes. The ten sample runs took 2,544 s to 3,732 s of CPU each, 540
+minutes in all, so the sample bench is 90% of the CPU of CI and above its own budget of 30 minutes a
+sample. A whole-circuit time point costs about 90 ms, because every one of about 2,200 PSP103 devices is
+evaluated at every Newton iteration (3.9 iterations a point). The extracted core holds 1,202 devices
+against 768 in its schematic, because each finger of a header or footer is a device of its own. Racing
+takes about 68 time points a nanosecond at tt, and the time before START and between races about 40.
+
+Three changes were tried. A looser reltol (1e-3) halved the CPU of a run but moved Delta by several
+picoseconds a revolution (see the integration method), so it was not kept. The trapezoidal method, kept
+for its accuracy, cut the CPU of a sample by about a third: ``signoff sim signoff/auroraring.toml sample
+--corner tt,ss_hot --samples 2`` took 2,490 s at tt sample 1 and 2,355 s and 2,323 s at ss_hot, against
+3,141 s, 3,732 s and 3,354 s in the CI run of d56ebd6. The two sign-off configurations now run side by
+side in CI, so the short core runs fill the cores that the sample runs leave idle. Two further cuts were
+weighed and not made: fewer fingers in the headers and footers do not fit the 3 um and 2.4 um diffusion
+bands of the tile, and a check of fewer revolutions makes the checks less exact and the re-aims more
+frequent.

@@ -342,8 +342,8 @@ def nand_cell():
     width = 2 * centre
     rails(cell, width)
 
-    # pull-down, 6.2 um a device in four fingers each
-    cell.strip(base, "n", [1.55] * 8,
+    # pull-down, 9.6 um a device in four fingers each, the full height of the nmos band
+    cell.strip(base, "n", [2.4] * 8,
                ["vss", "mid", "outa", "mid", "vss", "mid", "outa", "mid", "vss"])
     cell.strip(base, "p", [0.3, 2.0, 2.0, 2.0], ["mid", "vdd", "outa", "vdd", "outa"])
     for index, net in enumerate(["start", "in", "in", "start", "start", "in", "in", "start"]):
@@ -397,8 +397,8 @@ def nand_cell():
 def buffer_cell(centre):
     cell = Cell("auroraring_start_buffer")
     base = centre - 2 * PITCH
-    cell.strip(base, "p", [0.9, 1.8, 1.8], ["start_n", "vdd", "start_buf", "vdd"])
-    cell.strip(base, "n", [0.6, 1.2, 1.2], ["start_n", "vss", "start_buf", "vss"])
+    cell.strip(base, "p", [1.8, 3.0, 3.0], ["start_n", "vdd", "start_buf", "vdd"])
+    cell.strip(base, "n", [1.2, 2.4, 2.4], ["start_n", "vss", "start_buf", "vss"])
     for index in range(3):
         x = gate_x(base, index)
         cell.finger(x, N_BOT - 0.18, TOP_PAD)
