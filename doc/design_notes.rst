@@ -531,3 +531,19 @@ side in CI, so the short core runs fill the cores that the sample runs leave idl
 weighed and not made: fewer fingers in the headers and footers do not fit the 3 um and 2.4 um diffusion
 bands of the tile, and a check of fewer revolutions makes the checks less exact and the re-aims more
 frequent.
+
+The CI run of commit a994ea3, with both changes, took 71.5 minutes and 535 minutes of CPU. Its ten sample
+runs took 2,269 s to 3,259 s of CPU each, 446 minutes in all, because twenty ngspice runs shared the eight
+cores in the final races and each took longer than alone. CI stays over the 45 minute aim. A folded stage
+tile would shorten the ring nodes, and a characterisation that sees the inverter selected in the next stage
+would spare the second check run, which every sample of that run needed.
+
+A third runt, at tt
+-------------------
+
+With the trapezoidal method the races change, and ``signoff sim signoff/auroraring.toml sample --corner
+tt,ss_hot --samples 2`` gave COUNT 37 for 38 ring cycles at tt mismatch sample 2 (configuration
+0x664c8904, low tap phase narrowing). The tap node crossed VDD/2 for 193 ps at the end of the race, and
+ring node n5 crossed twice fewer times than n4, so the pulse died at the tap as in the two earlier cases.
+The other seven races of that run counted exactly, and the CI run of commit a994ea3 gave the same races.
+count_exact_typical and count_exact stand in signoff/pending with this race.

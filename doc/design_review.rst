@@ -43,7 +43,10 @@ finding in this project. Results of the recorded runs follow the table.
      - NANDs of ring size give about 4.8 ps sigma of skew, near 11 ps worst over 30 samples.
      - serious
      - NAND pull-down devices of about 0.8 um² gate area, one START buffer with mirrored branches.
-     - Row injection_skew, 30 mismatch samples at every corner.
+       On the drawn core the START devices of the NANDs carried most of the skew, so they are now
+       1.25 um² each and the START buffer fills the diffusion bands, for a fast START edge.
+     - Row injection_skew, 30 mismatch samples at every corner, and injection_skew_core on the core
+       alone, which the planted circuit fault (NAND B drawn weak) must fail.
    * - R5
      - Thermal jitter was overstated by a factor of three, and so was the min-entropy.
      - serious
@@ -102,7 +105,8 @@ finding in this project. Results of the recorded runs follow the table.
        sample bench run prints the narrowing phase of each race, and the bench fails unless one is high
        and one low. ``make pulse`` sweeps both polarities. Races whose low phase narrows ended in a
        runt at the tap that the counter misses (``make runt``), at ff_cold sample 1 on the schematic
-       and at ss_hot sample 2 on the extracted core, so count_exact is unmet and listed.
+       at ss_hot sample 2 on the extracted core and at tt sample 2 with the trapezoidal method, so
+       count_exact_typical and count_exact are unmet and listed.
    * - S2
      - Races aimed near 35 and 60 cycles never ripple from 255 to 256 and end at a random CLK phase, so
        the measured overhead leaves out the worst settling and the worst wait.
@@ -203,7 +207,8 @@ sample bench). Findings F1 to F10 concern the first cut and G1 to G5 the revised
      - At 1 ps of element sigma a random configuration hits the window about once in 100,000 trials.
      - serious
      - Budget 2.5 ps to 5 ps at ss_cold, checked on both mismatch samples before the sizes are frozen.
-     - Element sigma printed by the sample bench (run below). Sample 1 at ss_cold is above the budget.
+     - Element sigma printed by the sample bench (run below). Both samples at ss_cold are above the
+       budget on the extracted core (5.48 ps and 5.15 ps), listed as element-sigma-budget.
    * - G4
      - Nothing showed tt out of reach.
      - minor
@@ -404,17 +409,24 @@ The drawn core
 
 ``make core`` draws the core with ``layout/auroraring_core.py`` and runs ``signoff run signoff/core.toml``
 on it. DRC has zero errors, LVS matches, the planted layout fault (the missing via of the ring turn) fails
-LVS, and injection_skew_core is met on the extracted core alone at every corner:
+LVS, the planted circuit fault (NAND B drawn with 0.6 um pull-down fingers in both views) fails
+injection_skew_core, and injection_skew_core is met on the extracted core alone at every corner. The
+figures below are from the CI run of commit a994ea3, with the wider NAND START devices and START buffer
+and the trapezoidal method:
 
 =========  ===============  ==============
 Corner     Worst of 30      Mean of 30
 =========  ===============  ==============
-tt         1.81 ps          0.76 ps
-ss_cold    3.33 ps          1.42 ps
-ss_hot     3.63 ps          1.40 ps
-ff_cold    0.96 ps          0.45 ps
-ff_hot     1.01 ps          0.48 ps
+tt         2.07 ps          0.66 ps
+ss_cold    4.08 ps          1.03 ps
+ss_hot     3.72 ps          1.00 ps
+ff_cold    1.16 ps          0.34 ps
+ff_hot     1.06 ps          0.34 ps
 =========  ===============  ==============
+
+Before those changes, with gear, the worst was 3.33 ps at ss_cold on the core alone and 5.149 ps at
+ss_cold in the whole circuit. The worst values depend on which draws a netlist gets, so the mean is the
+better measure of the change.
 
 The core is 273.6 um by 18.5 um (5,062 um2 against 2,000 um2), and ``make rules`` finds no LU.b or
 wide-line spacing error in it (136 N+ areas, one continuous substrate tie). Its wiring is 1,630.7 fF in
@@ -434,9 +446,12 @@ Where the runs differ from the plan
   corners, saturation bench).
 - The adopted stage has footers of 9.6 um against the 8 um that the core area assumed, so the area is
   checked again when the core is drawn.
-- The drawn ring nodes carry about 17.5 fF of wiring against the plan's 1 fF, and the ring runs 379.7 MHz
-  at tt and 221.1 MHz at ss_cold on the extracted core (race bench), below the 250 MHz budget at the slow
-  corners.
+- The drawn ring nodes carry about 17.5 fF of wiring against the plan's 1 fF, and the ring runs 379.6 MHz
+  at tt and 220.5 MHz at ss_cold on the extracted core (race bench, CI run of commit a994ea3), below the
+  250 MHz budget at the slow corners.
+- Gear integration with reltol 1e-4 damped Delta to about a third of its value in a reference run, so
+  every simulation now uses the trapezoidal method (design notes). Element sigma(t_f - t_r) at ss_cold is
+  5.48 ps and 5.15 ps with it, above the G3 budget.
 - The drawn core takes 5,062 um2 against the 2,000 um2 budget (``make core``).
 - The tap buffer counts a runt at the tap node only 0.2 V to 0.3 V past VDD/2 (``make runt``), so a race
   that ends in a shallower runt counts one cycle short of the reading.

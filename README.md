@@ -31,41 +31,44 @@ The plot is drawn by `python3 layout/plot_core.py` from build/gds/auroraring_cor
 ## Results
 
 The whole-circuit benches of signoff/auroraring.toml simulate the extracted core (capacitance only) with the
-counter and synchronizer schematics. "Run C" is the CI run of commit af6dd99 (`.ci/run` on a clean clone,
-which runs `signoff run signoff/auroraring.toml` with 12 jobs on 8 cores); its sample bench stopped in
-the settling run, and its other benches are unchanged since. "Core" is `make core` (`signoff run
-signoff/core.toml`). Earlier figures on the schematic with the plan's estimated wire loads are in the
-design review ("run A", commit 6824f90). The sample bench uses `set xtrtol=7` and a 50 ps maximum step in
-every whole-circuit run. Mismatch samples are signoff's seeds 1 and 2 (1 to 30 for the skew). A figure that
-misses its limit is listed in signoff/pending with its reason.
+counter and synchronizer schematics. "Run D" is the CI run of commit a994ea3 (`.ci/run` on a clean clone
+with an empty HOME, which runs `signoff run` on signoff/auroraring.toml and signoff/core.toml side by side
+with 12 jobs each on 8 cores). Every simulation uses the trapezoidal method with reltol 1e-4, and the sample
+bench adds `set xtrtol=7` and a 50 ps maximum step in every whole-circuit run. Earlier figures, taken with
+gear, are in the design notes and the design review. Mismatch samples are signoff's seeds 1 and 2 (1 to 30
+for the skew). A figure that misses its limit is listed in signoff/pending with its reason.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Ring node frequency, all-zero configuration | 500 MHz or more | 379.7 MHz (tt), 221.1 MHz (ss_cold), 231.8 MHz (ss_hot), 594.5 MHz (ff_cold), 553.0 MHz (ff_hot); unmet at tt, ss_cold and ss_hot | run C, race bench, nominal devices |
-| Ring node frequency, tuned configuration | 500 MHz or more | 381.6 MHz and 380.3 MHz (tt, samples 1 and 2), on a stand-in configuration; unmet | run C, race bench |
-| Injection skew, whole circuit | 5 ps or less | worst 5.149 ps (ss_cold, sample 14), unmet; 4.78 ps (ss_hot), 2.66 ps (tt), 1.53 ps (ff_cold), 1.45 ps (ff_hot) | run C, skew bench, 30 samples a corner |
-| Injection skew, core alone | 5 ps or less | worst 3.33 ps (ss_cold), 3.63 ps (ss_hot), 1.81 ps (tt), 0.96 ps (ff_cold), 1.01 ps (ff_hot) | core, 30 samples a corner |
-| DRC, LVS of the core | clean, match | 0 errors, match | core |
+| Ring node frequency, all-zero configuration | 500 MHz or more | 379.6 MHz (tt), 220.5 MHz (ss_cold), 231.5 MHz (ss_hot), 594.5 MHz (ff_cold), 553.8 MHz (ff_hot); unmet at tt, ss_cold and ss_hot | run D, race bench, nominal devices |
+| Ring node frequency, tuned configuration | 500 MHz or more | 380.1 MHz (tt, samples 1 and 2), on a stand-in configuration; unmet | run D, race bench |
+| Injection skew, whole circuit | 5 ps or less | worst 2.82 ps (ss_hot), 2.53 ps (ss_cold), 1.76 ps (tt), 0.81 ps (ff_cold), 0.77 ps (ff_hot), all on sample 6 | run D, skew bench, 30 samples a corner |
+| Injection skew, core alone | 5 ps or less | worst 4.08 ps (ss_cold), 3.72 ps (ss_hot), 2.07 ps (tt), 1.16 ps (ff_cold), 1.06 ps (ff_hot) | run D, signoff/core.toml, 30 samples a corner |
+| DRC, LVS of the core | clean, match | 0 errors, match | run D, signoff/core.toml |
+| Planted faults | each fails its row | ring turn via left out fails LVS, NAND B drawn weak fails injection_skew_core, two-read stop rule fails the stop-rule test | run D |
 | LU.b and wide-line spacing of the core | 0 | 0 | `make rules` |
 | Core area, ring and injector | 2,000 um2 budget | 5,062 um2 (273.6 um by 18.5 um), unmet | `make core` |
-| Supply current while racing, tt | 1 mA or less | 672.5 uA | run C, current bench, nominal devices |
-| Counter held at 511 for 40 ns, running and stopped | 0 failed checks | 0 at every corner | run C, saturate bench (row of the project's own) |
-| Count held with the tap stopped for 40 ns | 0 errors | 0 at every corner | run C, pulse bench (row of the project's own) |
-| Outputs unknown after reset | 0 | 0 | run C, logic bench (reset test) |
-| Element sigma(t_f - t_r), stage inverters | 2.5 ps to 5 ps budget at ss_cold | 4.44 ps and 6.57 ps (ss_cold), 2.59 ps and 3.89 ps (tt) | run C, sample bench characterisation |
-| Counter settling, 255 to 256 | 2.9 ns budget at ss_hot | 1.50 ns (tt), 2.46 ns (ss_cold), 2.42 ns (ss_hot), 1.00 ns (ff_cold), 1.09 ns (ff_hot) | CI run of d56ebd6, sample bench |
-| Stage delay, mean of rise and fall | 210 ps budget at ss, 116 ps at tt | 210.4 ps (ss_cold), 204.9 ps (ss_hot), 127.8 ps (tt), with the plan's loads | `make stage` |
-| Shortest tap phase counted | 2 stage delays / 1.3 | 325.2 ps high and 307.3 ps low against 327.1 ps (ss_hot), 123.6 ps and 122.3 ps against 137.0 ps (ff_cold), with the plan's loads | `make pulse` |
+| COUNT against the ring cycles | 0 cycles | exact in 19 of 20 races, one short at tt sample 2 (runt at the tap), unmet | run D, sample bench |
+| Race length of the COUNT races | 30 to 100 cycles | 38 to 66 cycles | run D, sample bench |
+| Reset plus readout overhead | 30 ns or less | 26.2 ns to 27.8 ns | run D, sample bench |
+| Supply current while racing, tt | 1 mA or less | 679.8 uA | run D, current bench, nominal devices |
+| Counter held at 511 for 40 ns, running and stopped | 0 failed checks | 0 at every corner | run D, saturate bench (row of the project's own) |
+| Count held with the tap stopped for 40 ns | 0 errors | 0 at every corner | run D, pulse bench (row of the project's own) |
+| Outputs unknown after reset | 0 | 0 | run D, logic bench (reset test) |
+| Element sigma(t_f - t_r), stage inverters | 2.5 ps to 5 ps budget at ss_cold | 5.48 ps and 5.15 ps (ss_cold), 3.42 ps and 3.35 ps (tt), unmet | run D, sample bench characterisation |
+| Counter settling, 255 to 256 | 2.9 ns budget at ss_hot | 1.50 ns (tt), 2.43 ns (ss_cold), 2.39 ns (ss_hot), 0.99 ns (ff_cold), 1.08 ns (ff_hot) | run D, sample bench |
+| Stage delay, mean of rise and fall | 210 ps budget at ss, 116 ps at tt | 210.4 ps (ss_cold), 204.9 ps (ss_hot), 127.8 ps (tt), with the plan's loads and gear | `make stage` |
+| Shortest tap phase counted | 2 stage delays / 1.3 | 325.2 ps high and 307.3 ps low against 327.1 ps (ss_hot), 123.6 ps and 122.3 ps against 137.0 ps (ff_cold), with the plan's loads and gear | `make pulse` |
 | Runt at the tap counted | | 0.2 V to 0.3 V past VDD/2 at ff_cold, tt and ss_cold | `make runt` |
 | Stop rule, races cut short | 0 | 0 of 8,000 (four revolution periods); the two-read rule as a planted [[fault]] cuts 3,413 | `make test`, `signoff run` (faults) |
 | Synchronizer flop time constant | | 63.4 ps (tt), 266 ps (ss_cold); mean time between failures 1.7 ms at ss_cold | `make synchronizer` |
 
-In the CI run of commit d56ebd6 on the extracted core, COUNT equalled the ring cycles in 19 of 20 races.
-The miss, at ss_hot sample 2, ended in a runt at the tap node that fell to 0.441 V, and the reading counted
-it while the tap buffer did not (unmet, listed). The races ran 32 to 63 cycles, and the overhead was 26.2 ns
-to 27.8 ns. That run took 81 minutes on 8 cores, over the 45 minute aim. On the schematic with the plan's loads, COUNT
-was exact in all 20 races of run A, and one race at ff_cold counted one short in a later CI run, for the
-same reason (design notes).
+In run D, COUNT equalled the ring cycles in 19 of 20 races. The miss, at tt sample 2, ended in a runt at
+the tap node that crossed VDD/2 for 193 ps while the next ring node never crossed, and the reading counted
+it while the tap buffer did not (unmet, listed). The same kind of runt was missed at ss_hot on the extracted
+core with gear and at ff_cold on the schematic (design notes). Run D took 71.5 minutes on 8 cores, over the
+45 minute aim of CI. Its ten sample runs took 2,269 s to 3,259 s of CPU each, 90% of the CPU of the run
+(design notes).
 
 The ring-frequency rows are unmet at tt, ss_cold and ss_hot. No 4:1 transmission-gate stage reaches 500 MHz
 at the slow corners in this kit, and the drawn ring nodes carry about 17.5 fF of wiring against the 1 fF of
