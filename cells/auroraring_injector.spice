@@ -3,7 +3,7 @@
 * start buffer
 xbuf_n1 start_n start vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u  $ a fast start edge at the nands, whose start devices set the launch skew
 xbuf_p1 start_n start vdd vdd sg13_lv_pmos w=1.8u l=0.13u ad=0.612p as=0.612p pd=4.28u ps=4.28u
-xbuf_n2 start_buf start_n vss vss sg13_lv_nmos w=4.8u l=0.13u ad=1.632p as=1.632p pd=10.28u ps=10.28u  $ two fingers at the full band height, 25% less skew at ss_cold than 2.4 um
+xbuf_n2 start_buf start_n vss vss sg13_lv_nmos w=4.8u l=0.13u ad=1.632p as=1.632p pd=10.28u ps=10.28u  $ two fingers at the full band height; with the first stage doubled, 25% less skew at ss_cold
 xbuf_p2 start_buf start_n vdd vdd sg13_lv_pmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
 * nand a, ring input on top so the ring edge sees a discharged middle node

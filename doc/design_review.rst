@@ -104,7 +104,7 @@ finding in this project. Results of the recorded runs follow the table.
      - Rows count_exact_typical and count_exact at every corner with both mismatch samples. Every
        sample bench run prints the narrowing phase of each race, and the bench fails unless one is high
        and one low. ``make pulse`` sweeps both polarities. Races whose low phase narrows ended in a
-       runt at the tap that the counter misses (``make runt``), at ff_cold sample 1 on the schematic
+       runt at the tap that the counter misses (``make runt``), at ff_cold sample 1 on the schematic,
        at ss_hot sample 2 on the extracted core and at tt sample 2 with the trapezoidal method, so
        count_exact_typical and count_exact are unmet and listed.
    * - S2
