@@ -429,6 +429,12 @@ def metastability(corner, folder):
     print(f"data_rate_mhz = {1e-6 / period:.1f}")
     print(f"mtbf_s = {1 / rate:.3e}")
 
+    # two ranks: a failure needs the second flop unresolved too when the controller captures on the next
+    # rising edge, which leaves it the same half period against a flop of the same kind
+    chain_rate, _ = failure_rate(tau, intercept, nominal_clock_to_q, 2 * resolve_time, 1 / CLK_PERIOD, 1 / period)
+    print(f"chain_resolve_time_constants = {2 * resolve_time / tau:.2f}")
+    print(f"mtbf_chain_s = {1 / chain_rate:.3e}")
+
 
 def main(arguments):
     benches = {"ripple": ripple, "timing": timing, "metastability": metastability}

@@ -224,12 +224,22 @@ T_w = 19.9 ps, t_CQ = 338 ps, t_su = 147 ps, t_r = 2.015 ns (7.6 tau) and f_data
 gives a mean time between failures of 1.7 ms. At tt, t_r is 34.9 tau and the mean time between failures
 is 8.2e8 s. The inverter that clocks the second rank adds 116 ps to t_r, which is not counted here.
 
-The architecture expected 35 to 50 time constants at ss_cold, which holds at tt only. A metastable read
-can only occur while the counter moves, so it can corrupt one read of a running race but not the
-published count, which the stop rule takes from three equal reads of a stopped counter. A corrupted
-read that equals its two neighbours would need the same wrong value three times in a row. The failure
-rate is recorded here and not yet improved; a third rank or a flop with a shorter time constant at
-ss_cold would cost one CLK period of overhead or a cell outside the architecture.
+The architecture expected 35 to 50 time constants at ss_cold, which holds at tt only. The figure above is
+the rate at which the first rank is still unresolved when the second rank captures it. The chain fails
+only when the second rank is then left unresolved too at the controller's next rising edge, another half
+period against a flop of the same kind, so the two resolve times add to 4.03 ns (15.1 tau) at ss_cold. The
+bench prints this as ``mtbf_chain_s``: 3.3 s of continuous racing at ss_cold (the same command at
+ss_cold). The inverter that clocks the second rank moves 116 ps from the second resolve time to the first
+and leaves the sum unchanged.
+
+A metastable read can only occur while a COUNT bit moves, that is while the ring runs or the counter
+settles after the last edge, so a failure corrupts one read of a running counter. While the ring runs,
+two consecutive reads differ, because the ring advances the count at least once a CLK period, so a wrong
+read cannot complete three equal reads and cannot cut a race short. The published count comes from three
+equal reads of the stopped counter, which no longer moves and cannot be read metastable. A failure
+therefore delays nothing and changes no published count. A third rank or a flop with a shorter time
+constant at ss_cold would cost one CLK period of overhead or a cell outside the architecture, and is not
+needed for that reason.
 
 Stop rule and reads during ripple
 ---------------------------------
