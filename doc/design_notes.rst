@@ -233,11 +233,11 @@ ss_cold). The inverter that clocks the second rank moves 116 ps from the second 
 and leaves the sum unchanged.
 
 A metastable read can only occur while a COUNT bit moves, that is while the ring runs or the counter
-settles after the last edge, so a failure corrupts one read of a running counter. While the ring runs,
-two consecutive reads differ, because the ring advances the count at least once a CLK period, so a wrong
-read cannot complete three equal reads and cannot cut a race short. The published count comes from three
-equal reads of the stopped counter, which no longer moves and cannot be read metastable. A failure
-therefore delays nothing and changes no published count. A third rank or a flop with a shorter time
+settles after the last edge, so a failure corrupts one read of a running counter. To cut a race short,
+that wrong read would have to equal the two reads around it, which a running counter repeats only when a
+read taken during a ripple already equals the one before, itself a rare case. The published count comes
+from three equal reads of the stopped counter, which no longer moves and cannot be read metastable, so a
+failure while the counter settles at most shifts the three equal reads by one CLK period. A third rank or a flop with a shorter time
 constant at ss_cold would cost one CLK period of overhead or a cell outside the architecture, and is not
 needed for that reason.
 
