@@ -237,7 +237,7 @@ settles after the last edge, so a failure corrupts one read of a running counter
 that wrong read would have to equal the two reads around it, which a running counter repeats only when a
 read taken during a ripple already equals the one before, itself a rare case. The published count comes
 from three equal reads of the stopped counter, which no longer moves and cannot be read metastable, so a
-failure while the counter settles at most shifts the three equal reads by one CLK period. A third rank or a flop with a shorter time
+read left wrong while the counter settles stands where a read of a rippling count stands in any race. A third rank or a flop with a shorter time
 constant at ss_cold would cost one CLK period of overhead or a cell outside the architecture, and is not
 needed for that reason.
 
