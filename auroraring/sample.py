@@ -539,7 +539,7 @@ def measure_final(setting, name, table, config):
         raise BenchError(f"{name}: no RANDOM_VALID after START rose")
     count, valid_time = published
     tap = column(table, RING_NODES[4])
-    cycles = waveform.cycles(time, tap, vdd, start, stop)
+    cycles = waveform.cycles(time, tap, column(table, RING_NODES[5]), vdd, start, stop)
     narrowing = waveform.narrowing_phase(time, tap, vdd, start, stop)
     frequency = waveform.node_frequency(time, tap, vdd, start, skip=1, count=2)
 

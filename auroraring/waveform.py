@@ -33,13 +33,59 @@ def first_after(times, start):
     return later[0]
 
 
-def cycles(time, tap, vdd, start, stop=None):
-    """Ring cycles: rising crossings of vdd/2 at the tap node between START rising and stop."""
-    rises = crossings(time, tap, vdd / 2, +1)
-    rises = rises[rises > start]
-    if stop is not None:
-        rises = rises[rises < stop]
-    return len(rises)
+def cycles(time, tap, next_node, vdd, start, stop=None):
+    """Ring cycles between START rising and stop: rising crossings of vdd/2 at the tap node that the next ring
+    node answers with a falling crossing of its own.
+
+    The next node is an inverted, delayed copy of the tap, so its crossings are matched in order with the
+    tap's of the other direction. A tap crossing is answered by the next node's next crossing if that comes
+    before the tap crosses the same way again. A tap pulse that the next node does not answer at all is a
+    runt that the ring never carried, and only the last pulse of a race can be one."""
+    level = vdd / 2
+    tap_times, tap_ways = _crossing_sequence(time, tap, level)
+    next_times, next_ways = _crossing_sequence(time, next_node, level)
+    keep = tap_times > start
+    tap_times, tap_ways = tap_times[keep], tap_ways[keep]
+    if not len(tap_times):
+        return 0
+    keep = next_times > tap_times[0]
+    next_times, next_ways = next_times[keep], next_ways[keep]
+    within = int(np.sum(tap_times < (np.inf if stop is None else stop)))
+
+    count, answer, index, dropped = 0, 0, 0, None
+    while index < within:
+        bound = tap_times[index + 2] if index + 2 < len(tap_times) else np.inf
+        if answer < len(next_times) and next_times[answer] < bound:
+            if next_ways[answer] == tap_ways[index]:
+                raise MeasureError(f"the next node crosses the same way as the tap at {next_times[answer] * 1e9:.3f} ns, "
+                                   "so it is not the inverted, delayed copy of the tap")
+            # only the last pulse can be narrower than an element delay
+            if index + 2 < within and next_times[answer] >= tap_times[index + 1]:
+                raise MeasureError(f"the next node answers the tap crossing at {tap_times[index] * 1e9:.3f} ns only after "
+                                   "the tap has crossed back, so it lags the tap by a phase or more")
+            if dropped is not None:
+                raise MeasureError(f"the tap pulse at {dropped * 1e9:.3f} ns went unanswered although later ones were "
+                                   "answered, so the next node does not follow the tap")
+            count += tap_ways[index] > 0
+            answer += 1
+            index += 1
+        else:
+            if dropped is not None:
+                raise MeasureError(f"tap pulses at {dropped * 1e9:.3f} ns and {tap_times[index] * 1e9:.3f} ns both went "
+                                   "unanswered, so the next node does not follow the tap")
+            dropped = tap_times[index]
+            index += 2
+    return count
+
+
+def _crossing_sequence(time, volts, level):
+    """Every crossing of level in time order, with +1 for a rise and -1 for a fall."""
+    rises = crossings(time, volts, level, +1)
+    falls = crossings(time, volts, level, -1)
+    times = np.concatenate([rises, falls])
+    ways = np.concatenate([np.ones(len(rises), int), -np.ones(len(falls), int)])
+    order = np.argsort(times, kind="stable")
+    return times[order], ways[order]
 
 
 def edge_times(time, nodes, vdd, start, revolutions):

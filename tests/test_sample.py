@@ -182,7 +182,7 @@ def test_published_count_known_answer():
     count, when = sample.published_count(time, bits, valid, VDD, 20e-9)
     assert count == 37
     assert when == pytest.approx(25.2e-9, abs=STEP)
-    cycles = sample.waveform.cycles(time, tap_rises(time, 37), VDD, 0.5e-9, 20e-9)
+    cycles = sample.waveform.cycles(time, tap_rises(time, 37), VDD - tap_rises(time, 37, first=1.1e-9), VDD, 0.5e-9, 20e-9)
     assert cycles == 37
     assert sample.count_error([{"count": count, "cycles": cycles}]) == 0
 

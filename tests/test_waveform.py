@@ -7,6 +7,7 @@ from auroraring.waveform import RING, MeasureError
 VDD = 1.2
 RAMP = 20e-12
 STEP = 1e-12
+LAG = 100e-12
 
 
 def ramp_wave(time, edges, start_high):
@@ -88,10 +89,97 @@ def test_delta_matches_edge_race(delays):
     assert revolution_a - revolution_b == pytest.approx(waveform.mismatch_delta(fall, rise), abs=0.05e-12)
 
 
-def test_cycles_counts_rising_crossings():
-    time, tap = tap_wave([400e-12] * 7, [300e-12] * 7, 2e-9)
-    assert waveform.cycles(time, tap, VDD, 1e-9) == 7
-    assert waveform.cycles(time, tap, VDD, 1e-9, stop=2e-9 + 3.5 * 700e-12) == 4
+def next_wave(time, tap_edges, delay=LAG):
+    """Ring node n5 for a tap node n4 that starts low: the inverted tap, one element later."""
+    return ramp_wave(time, [edge + delay for edge in tap_edges], True)
+
+
+def runt(time, at, height, width=60e-12):
+    """A triangle of the given height, peaking at time at, to add to a resting node."""
+    return height * np.clip(1 - np.abs(time - at) / (width / 2), 0, None)
+
+
+def race_edges(pulses, ending, first=2e-9, high=400e-12, low=300e-12):
+    """Tap edges of a race of full pulses, ending high (the low phase narrows) or low (the high phase narrows)."""
+    edges = []
+    for pulse in range(pulses):
+        edges += [first + pulse * (high + low), first + pulse * (high + low) + high]
+    return edges[:-1] if ending == "high" else edges
+
+
+def test_cycles_known_answer():
+    edges = race_edges(37, "low")
+    time = np.arange(0, edges[-1] + 2e-9, STEP)
+    tap, following = ramp_wave(time, edges, False), next_wave(time, edges)
+    assert waveform.cycles(time, tap, following, VDD, 1e-9) == 37
+    assert waveform.cycles(time, tap, following, VDD, 1e-9, stop=2e-9 + 3.5 * 700e-12) == 4
+    assert waveform.cycles(time, tap, following, VDD, 2e-9 + 9.5 * 700e-12) == 27
+
+
+@pytest.mark.parametrize("answered", [False, True])
+def test_partial_rise_counts_only_if_answered(answered):
+    edges = race_edges(37, "low")
+    at = edges[-1] + 500e-12
+    time = np.arange(0, at + 2e-9, STEP)
+    tap = ramp_wave(time, edges, False) + runt(time, at, 0.75)
+    # the answering runt at n5 crosses only after the tap runt has fallen back
+    following = next_wave(time, edges) + runt(time, at + LAG, -0.7 if answered else -0.45)
+    assert waveform.cycles(time, tap, following, VDD, 1e-9) == 37 + answered
+
+
+@pytest.mark.parametrize("answered", [False, True])
+def test_partial_dip_counts_only_if_answered(answered):
+    edges = race_edges(37, "high")
+    at = edges[-1] + 500e-12
+    time = np.arange(0, at + 2e-9, STEP)
+    tap = ramp_wave(time, edges, False) + runt(time, at, -0.75)
+    following = next_wave(time, edges) + runt(time, at + LAG, 0.7 if answered else 0.45)
+    assert waveform.cycles(time, tap, following, VDD, 1e-9) == 37 + answered
+
+
+def test_nodes_in_the_wrong_order_fail():
+    edges = race_edges(37, "low")
+    time = np.arange(0, edges[-1] + 2e-9, STEP)
+    tap, following = ramp_wave(time, edges, False), next_wave(time, edges)
+    with pytest.raises(MeasureError):
+        waveform.cycles(time, following, tap, VDD, 1e-9)
+    # the node before the tap, and the node after next, are no answer either
+    before = ramp_wave(time, [edge - LAG for edge in edges], True)
+    with pytest.raises(MeasureError):
+        waveform.cycles(time, tap, before, VDD, 1e-9)
+    after_next = ramp_wave(time, [edge + 2 * LAG for edge in edges], False)
+    with pytest.raises(MeasureError):
+        waveform.cycles(time, tap, after_next, VDD, 1e-9)
+    with pytest.raises(MeasureError):
+        waveform.cycles(time, tap, tap, VDD, 1e-9)
+    late = ramp_wave(time, [edge + 350e-12 for edge in edges], True)
+    with pytest.raises(MeasureError):
+        waveform.cycles(time, tap, late, VDD, 1e-9)
+
+
+def test_missing_or_garbled_next_node_fails():
+    edges = race_edges(37, "low")
+    time = np.arange(0, edges[-1] + 2e-9, STEP)
+    tap, following = ramp_wave(time, edges, False), next_wave(time, edges)
+    with pytest.raises(MeasureError):
+        waveform.cycles(time, tap, None, VDD, 1e-9)
+    with pytest.raises(MeasureError):
+        waveform.cycles(time, tap, following[:-10], VDD, 1e-9)
+    broken = following.copy()
+    broken[len(time) // 2] = np.nan
+    with pytest.raises(MeasureError):
+        waveform.cycles(time, tap, broken, VDD, 1e-9)
+    with pytest.raises(MeasureError):
+        waveform.cycles(time, tap, np.full_like(time, VDD), VDD, 1e-9)
+
+
+def test_unanswered_pulse_before_the_end_fails():
+    edges = race_edges(37, "low")
+    time = np.arange(0, edges[-1] + 2e-9, STEP)
+    tap = ramp_wave(time, edges, False)
+    following = next_wave(time, edges[:20] + edges[22:])
+    with pytest.raises(MeasureError):
+        waveform.cycles(time, tap, following, VDD, 1e-9)
 
 
 def test_narrowing_phase_both_signs():
