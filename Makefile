@@ -60,14 +60,9 @@ synchronizer:
 	$(PYTHON) benches/synchronizer.py timing ss_cold ss_hot
 	$(PYTHON) benches/synchronizer.py metastability tt ss_cold
 
-# runts at the tap, from the race of ff_cold mismatch sample 1 that ended in one
-RACE := build/ffcold/spec/sample/ff_cold_sample_1/first/race.txt
-
-$(RACE): rtl
-	signoff sim $(CONFIG) sample --corner ff_cold --samples 2 -j 2 --out build/ffcold
-
-runt: $(RACE)
-	$(PYTHON) benches/runt.py $(RACE) ff_cold tt ss_cold
+# runt thresholds of stage 5 and of the tap buffer and counter, at every corner and for both phases
+runt:
+	$(PYTHON) benches/runt.py tt ss_cold ss_hot ff_cold ff_hot -j 2 --out build/runt
 
 # LU.b and the wide-line spacing rules, measured on the drawn core
 rules: gds
