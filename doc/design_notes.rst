@@ -547,3 +547,127 @@ tt,ss_hot --samples 2`` gave COUNT 37 for 38 ring cycles at tt mismatch sample 2
 ring node n5 crossed twice fewer times than n4, so the pulse died at the tap as in the two earlier cases.
 The other seven races of that run counted exactly, and the CI run of commit a994ea3 gave the same races.
 count_exact_typical and count_exact stand in signoff/pending with this race.
+
+Reading of a ring cycle
+-----------------------
+
+A ring cycle is a rising crossing of VDD/2 at the tap node (n4) after START that ring node n5, the output of
+stage 5, answers with a falling crossing of its own. ``waveform.cycles`` matches the crossings of n5 in order
+with the tap's crossings of the other direction. A tap crossing is answered by the next crossing of n5 if that
+comes before the tap crosses the same way again. A runt at the tap that stage 5 does not answer is therefore no
+cycle, and after a dip that stage 5 ignored, the return rise of the tap is no cycle either. The earlier reading
+took every rising crossing at the tap, and it counted the three runts below that the ring never carried.
+
+Only the last pulse of a race can be a runt, so the reading fails on a second unanswered pulse or on an
+unanswered pulse followed by answered ones. Only the last pulse can be narrower than an element delay, so an
+answer that comes after the tap has crossed back fails anywhere else. A crossing of n5 in the same direction
+as the tap also fails. Together these refuse the two nodes given in the wrong order, a node before the tap,
+the node after next and a flat or missing node (``tests/test_waveform.py``). The sample bench passes n5 with
+the tap.
+
+Runt thresholds of stage 5 and the tap buffer
+---------------------------------------------
+
+The tap node drives two first stages, the selected inverter of stage 5 and the first stage of the tap buffer.
+A runt at the tap is counted correctly only if the counter counts it exactly when stage 5 answers it. The runt
+threshold of each is the depth of a runt at the tap, past VDD/2, at which stage 5's output crosses VDD/2 or the
+counter counts. The runt bench (``make runt``, ``benches/runt.py``) makes the runts with a real ring stage. A
+30 ps edge through a 0.5/2 um rppd resistor drives an sg13g2_buf_1 into stage 3, and stage 4 drives the tap
+node, which carries stage 5, the tap buffer and the counter. Stage 5 drives stage 6, whose output carries
+15 fF for the input of stage 7. Every ring node from n2 to n6 carries the same wiring, 5 fF by default
+(``--wire``). Each count bit carries 3.6 fF for the synchronizer's D input and its wire. A narrower pulse at
+the source gives a shallower runt at the tap, so the source width is bisected, once for stage 5 and once for
+the counter, until the depth is bracketed within 2 mV. A high runt at the tap is a narrowing high phase and a
+dip is a narrowing low phase.
+
+The first tap buffer counted runts far shallower than those that stage 5 answers, most of all in the low
+phase, where the power-gated inverter needs a dip 0.33 V to 0.38 V below VDD/2. Its first stage was fast
+against its load and its input threshold sat near VDD/2, while stage 5 is slow against a ring node and its
+pull-up passes a header and a transmission gate. With the reading above this buffer would publish one
+count too many for a runt inside the band. The first stage was resized with the later stages kept, at 5 fF
+of wiring. The gap is the counter's threshold less stage 5's, in mV, high phase / low phase.
+
+=============================================  ===========  ===========  ===========  ===========  ===========
+First stage n/p (um)                           tt           ss_cold      ss_hot       ff_cold      ff_hot
+=============================================  ===========  ===========  ===========  ===========  ===========
+1, 0.5/0.7, the earlier buffer                 -31 / -133   -9 / -86     -26 / -118   -42 / -138   -45 / -142
+2, 0.5/0.3, tt alone                           -53 / +22
+3, 0.3/0.3, adopted                            0 / +2       +21 / +27    +9 / +3      -12 / +2     -25 / -13
+=============================================  ===========  ===========  ===========  ===========  ===========
+
+Attempt 2 was bisected for the counter alone and set against stage 5's thresholds from attempt 1. A narrower
+PMOS lowers the input threshold, which raises the low-phase threshold and lowers the high-phase one, and
+smaller devices into the same second stage raise both. The adopted stage (0.3/0.3 um, then
+0.8/1.1, 1.3/1.8 and 2.0/2.8 um) gives these thresholds with ``make runt``, nominal devices, trapezoidal
+method, reltol 1e-4 and a 5 ps maximum step:
+
+=======  =====  ============  ============  ========  =======
+Corner   Phase  Stage 5 (mV)  Counter (mV)  Gap (mV)  CPU (s)
+=======  =====  ============  ============  ========  =======
+tt       high   220.3         220.3         0.0       87
+tt       low    362.7         364.2         +1.5      98
+ss_cold  high   252.2         273.5         +21.3     147
+ss_cold  low    363.6         390.3         +26.7     155
+ss_hot   high   210.7         219.7         +9.1      116
+ss_hot   low    338.0         340.6         +2.7      114
+ff_cold  high   239.6         227.3         -12.3     92
+ff_cold  low    376.5         378.8         +2.4      71
+ff_hot   high   218.5         193.9         -24.6     122
+ff_hot   low    347.2         333.9         -13.4     92
+=======  =====  ============  ============  ========  =======
+
+The worst gap is 26.7 mV at ss_cold, within the 40 mV budget. At tt both thresholds fall between the same
+two runs, so their gap is within the 2 mV resolution. The gap follows the corner, slow and cold above and fast
+and hot below, which no ratio of one inverter removes.
+
+The match holds for the wiring it was sized at. With the first layout's 17.5 fF on every ring node
+(``python3 benches/runt.py tt ss_cold ss_hot ff_cold ff_hot --wire 17.5e-15``) stage 5's thresholds move by
+less than 5 mV, but the runt at the tap is slower, the buffer counts it 30 mV to 60 mV shallower, and the
+gap reaches -57.7 mV at ff_hot, over the budget. The bench must be run again with the extracted wiring of the
+redrawn core.
+
+The slower first stage costs pulse width. ``make pulse`` now counts phases down to 433.5 ps high and 461.7 ps
+low at ss_hot against a budget of 466.6 ps (396.6 ps and 388.9 ps with the earlier buffer), and 150.3 ps and
+171.2 ps at ff_cold against 175.4 ps, with no pulse that stage 5 passed and the counter missed. The margin is
+about 1%. The pulse bench's retention run gives no hold errors at every corner and the saturate bench no
+failed checks (``signoff sim signoff/auroraring.toml pulse`` and ``saturate``, one corner at a time). The
+sample bench and the other whole-circuit benches were not run with the new buffer.
+
+Races at risk from the residual gap
+-----------------------------------
+
+A runt's depth at the tap changes by roughly 0.6 V from one element to the next as the pulse dies, so a band
+of width w holds about w / 0.6 V of an element, and the collapse lands at one of 18 elements. One phase narrows
+in a race, so one band applies. The worst band, 26.7 mV at ss_cold in the low phase, is 0.045 of an element
+and puts about 0.25% of the races at that corner at risk of a count one short. At tt the band is within 2 mV,
+below 0.02%. The earlier buffer's band of up to 142 mV would have put about 1.3% of the races at risk of a
+count one too many under the new reading.
+
+In the recorded CI runs about 60 final races were run, and 3 ended in a runt at the tap, about the one race
+in 18 expected for a collapse at element 4. All three were dips of 99 mV to 210 mV below VDD/2, far short of
+stage 5's low-phase threshold of 338 mV to 377 mV, and none was answered by stage 5.
+
+The three recorded runts under the new reading
+----------------------------------------------
+
+The waveforms of the three races were not kept, and the races were not run again. In each of them stage 5
+did not answer the last dip at the tap, so the return rise of the tap is no cycle and the reading gives one
+cycle fewer than the count of bare rising crossings that was recorded:
+
+==============  =============  =============  =====================  ===============
+Corner, sample  Configuration  Earlier count  Under the new reading  COUNT published
+==============  =============  =============  =====================  ===============
+ff_cold, 1      0xcf827c66     41             40                     40
+ss_hot, 2       0x651605e5     42             41                     41
+tt, 2           0x664c8904     38             37                     37
+==============  =============  =============  =====================  ===============
+
+So each of the three reads as the count that COUNT published. The buffer that published them was the earlier
+one, which did not count these dips either.
+
+Runt bench stopped at ff_cold
+-----------------------------
+
+The first full run of the new runt bench stopped at ff_cold. Each run ends ten element delays after the pulse,
+which at ff_cold is 0.8 ns, and the bench's own check asked for 1 ns of waveform after the pulse. The check now
+asks for 0.5 ns, and whether the ring nodes have come back to rest is checked on its own.
