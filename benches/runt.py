@@ -119,6 +119,8 @@ def search(corner, phase, wire, tapbuf, folder):
 
     def run(width):
         name = f"w{len(runs):02d}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "runt.txt").unlink(missing_ok=True)
         _, seconds = simulate(folder, name, deck(corner, phase, width, wire, tapbuf))
         cpu[0] += seconds
         (folder / "runt.txt").rename(folder / f"{name}.txt")

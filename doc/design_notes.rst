@@ -599,7 +599,8 @@ Attempt 2 was bisected for the counter alone and set against stage 5's threshold
 PMOS lowers the input threshold, which raises the low-phase threshold and lowers the high-phase one, and
 smaller devices into the same second stage raise both. The adopted stage (0.3/0.3 um, then
 0.8/1.1, 1.3/1.8 and 2.0/2.8 um) gives these thresholds with ``make runt``, nominal devices, trapezoidal
-method, reltol 1e-4 and a 5 ps maximum step:
+method, reltol 1e-4 and a 5 ps maximum step. Its input puts 0.6 um of gate on n4 and on the dummy's n13,
+where the earlier one put 1.2 um.
 
 =======  =====  ============  ============  ========  =======
 Corner   Phase  Stage 5 (mV)  Counter (mV)  Gap (mV)  CPU (s)
