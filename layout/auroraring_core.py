@@ -161,7 +161,7 @@ class Pen:
         for index in range(count):
             self.square(CONT, middle - span / 2 + index * 0.34, y, 0.16)
 
-    def strip(self, x, widths, nets, bottom=None, top=None):
+    def strip(self, x, widths, nets, bottom=None, top=None, only=None):
         """Vertical gates on one diffusion, anchored at its bottom or its top edge."""
         def band(width):
             return (bottom, bottom + width) if top is None else (top - width, top)
@@ -176,6 +176,8 @@ class Pen:
             near = [widths[k] for k in (index - 1, index) if 0 <= k < len(widths)]
             y0, y1 = band(min(near))
             spans.append((y0, y1))
+            if only and index in only:
+                y0, y1 = only[index]
             if net is not None:
                 self.contacts(x + index * PITCH, y0, y1)
         return spans
@@ -476,14 +478,14 @@ NAND_N_PAD = 3.45
 NAND_P = 6.4
 NAND_P_PAD = 4.47
 INA_ROW = 3.96
-MID_ROW = 1.45
-OUTA_ROW = 2.05
+MID_ROW = 0.95
+OUTA_ROW = 2.75
 P_OUTA_ROW = 5.87
 MID_RISER = 9.0
 START_Y = 0.25
 NAND_WIDTH = 9.75
 NAND_OUT = NAND_WIDTH - 0.25
-BUFFER_X = 6.5
+BUFFER_X = 6.2
 BUFFER_RISER = 6.05
 START_N_ROW = 5.45
 START_BUF_ROW = 2.05
@@ -502,7 +504,9 @@ def nand_cell(name="auroraring_nand", finger=2.4):
 
     # pull-down, two devices in four vertical fingers each
     nets = ["vss", "mid", "outa", "mid", "vss", "mid", "outa", "mid", "vss"]
-    spans = lower.strip(NAND_N, [finger] * 8, nets, top=NAND_N_TOP)
+    near = {index: ((MID_ROW - 0.25, MID_ROW + 0.35) if net == "mid" else (OUTA_ROW - 0.35, OUTA_ROW + 0.35))
+            for index, net in enumerate(nets) if net != "vss"}
+    spans = lower.strip(NAND_N, [finger] * 8, nets, top=NAND_N_TOP, only=near)
     starts = []
     for index, net in enumerate(["start", "in", "in", "start", "start", "in", "in", "start"]):
         x = gate_x(NAND_N, index)
@@ -519,12 +523,13 @@ def nand_cell(name="auroraring_nand", finger=2.4):
         if net == "vss":
             lower.stripe(x, y1 - 0.05, VSS_RAIL[1] - 0.1)
         else:
-            lower.stripe(x, y0 + 0.05, y1 - 0.05)
+            lower.stripe(x, *near[index])
             lower.via1(x, MID_ROW if net == "mid" else OUTA_ROW)
 
     # pull-up on the ring input and on start, and the precharge of the middle node
     p_nets = ["outa", "vdd", "outa", "vdd", "mid"]
-    p_spans = lower.strip(NAND_P, [2.0, 2.0, 2.0, 0.3], p_nets, top=P_TOP)
+    p_near = {0: (P_OUTA_ROW - 0.3, P_OUTA_ROW + 0.3), 2: (P_OUTA_ROW - 0.3, P_OUTA_ROW + 0.3)}
+    p_spans = lower.strip(NAND_P, [2.0, 2.0, 2.0, 0.3], p_nets, top=P_TOP, only=p_near)
     for index, net in enumerate(["in", "in", "start", "start"]):
         x = gate_x(NAND_P, index)
         lower.finger(x, NAND_P_PAD, P_TOP + 0.18)
@@ -540,7 +545,7 @@ def nand_cell(name="auroraring_nand", finger=2.4):
         if net == "vdd":
             lower.stripe(x, y0, VDD_RAIL[0] + 0.1)
         elif net == "outa":
-            lower.stripe(x, y0, y1)
+            lower.stripe(x, *p_near[index])
         else:
             lower.stripe(x, y0 - 0.12, y1 + 0.05)
     for index in (0, 2):
@@ -563,13 +568,18 @@ def nand_cell(name="auroraring_nand", finger=2.4):
         lower.via2(x, START_Y)
     lower.rect(METAL2, min(starts) - 0.145, -0.1, max(starts) + 0.145, START_Y + 0.1)
 
+    # the buffer's riser; nand b carries the same one unused, so both ring nodes see it
+    lower.riser(BUFFER_RISER, START_Y, HEIGHT - START_BUF_ROW)
+    lower.via2(BUFFER_RISER, START_Y)
+
     # output strap through both gaps
     lower.stripe(NAND_OUT, OUTA_ROW - 0.15, P_OUTA_ROW + 0.15)
-    upper.stripe(NAND_OUT, GAP_Y - 0.3, P_OUTA_ROW + 0.15)
-    for pen in (lower, upper):
-        pen.via1(NAND_OUT, OUTA_ROW if pen is lower else P_OUTA_ROW)
-        pen.via1(NAND_OUT, P_OUTA_ROW)
-        pen.jog(NAND_OUT, P_OUTA_ROW, HALF)
+    lower.via1(NAND_OUT, OUTA_ROW)
+    lower.via1(NAND_OUT, P_OUTA_ROW)
+    lower.jog(NAND_OUT, P_OUTA_ROW, HALF)
+    upper.square(METAL1, NAND_OUT, GAP_Y, 0.29)
+    upper.via1(NAND_OUT, GAP_Y)
+    upper.jog(NAND_OUT, GAP_Y, HALF)
     return cell
 
 
@@ -601,15 +611,13 @@ def buffer_cell():
         else:
             pen.stripe(x, n_spans[index][0], p_spans[index][1])
             pen.via1(x, START_N_ROW if net == "start_n" else START_BUF_ROW)
-    supply_x = BUFFER_RISER + 0.15
+    supply_x = BUFFER_X - 0.45
     pen.track(DECODER_VDD_ROW, supply_x, sd_x(base, 3))
     pen.jog(supply_x, DECODER_VDD_ROW, HALF)
     pen.via1(supply_x, HALF)
     pen.track(START_N_ROW, sd_x(base, 0), gate_x(base, 3))
     pen.track(START_BUF_ROW, BUFFER_RISER, sd_x(base, 4))
     pen.via2(BUFFER_RISER, START_BUF_ROW)
-    pen.riser(BUFFER_RISER, START_BUF_ROW, HEIGHT - START_Y)
-    pen.via2(BUFFER_RISER, HEIGHT - START_Y)
     return cell, start_x
 
 
@@ -626,26 +634,38 @@ VSS_STRAP = 4.15
 TURN_WIDTH = 4.55
 
 
-def tap_stage(pen, base, widths, input_row, output_row):
-    """One inverter of the tap buffer in as few vertical fingers as the bands allow."""
+def tap_stage(pen, base, widths, input_row, output_row, first=False):
+    """One inverter of the tap buffer in as few vertical fingers as the bands allow; the first
+    takes the ring node in the gap, as a stage does, and keeps it short."""
     n, p = widths
     fingers = max(math.ceil(n / 2.4 - 1e-9), math.ceil(p / 2.4 - 1e-9))
     nets = ["supply" if (index + fingers) % 2 else "out" for index in range(fingers + 1)]
-    p_spans = pen.strip(base, [p / fingers] * fingers, nets, top=DECODER_P_TOP)
-    n_spans = pen.strip(base, [n / fingers] * fingers, nets, bottom=DECODER_N_BOT)
-    for index in range(fingers):
-        x = gate_x(base, index)
-        pen.finger(x, DECODER_N_BOT - 0.18, DECODER_PAD)
-        pen.poly_contact(x, DECODER_PAD, "metal3")
-        pen.riser(x, input_row, DECODER_PAD)
-        pen.via2(x, input_row)
+    if first:
+        p_spans = pen.strip(base, [p / fingers] * fingers, nets, bottom=P_BOT)
+        n_spans = pen.strip(base, [n / fingers] * fingers, nets, top=N_TOP)
+        for index in range(fingers):
+            pen.finger(gate_x(base, index), N_TOP - n / fingers - 0.18, P_BOT + p / fingers + 0.18)
+        pen.rect(POLY, IN_PAD - 0.15, GAP_Y - 0.1, gate_x(base, fingers - 1) + LENGTH / 2, GAP_Y + 0.1)
+        pen.poly_contact(IN_PAD, GAP_Y)
+    else:
+        p_spans = pen.strip(base, [p / fingers] * fingers, nets, top=DECODER_P_TOP)
+        n_spans = pen.strip(base, [n / fingers] * fingers, nets, bottom=DECODER_N_BOT)
+        for index in range(fingers):
+            x = gate_x(base, index)
+            pen.finger(x, DECODER_N_BOT - 0.18, DECODER_PAD)
+            pen.poly_contact(x, DECODER_PAD, "metal3")
+            pen.riser(x, input_row, DECODER_PAD)
+            pen.via2(x, input_row)
     outs = []
     for index, net in enumerate(nets):
         x = sd_x(base, index)
         if net == "out":
-            pen.stripe(x, n_spans[index][0], p_spans[index][1])
+            pen.stripe(x, min(n_spans[index][0], output_row - 0.15), max(p_spans[index][1], output_row + 0.15))
             pen.via1(x, output_row)
             outs.append(x)
+        elif first:
+            pen.stripe(x, n_spans[index][1], VSS_RAIL[1] - 0.1)
+            pen.stripe(x, p_spans[index][0], VDD_RAIL[0] + 0.1)
         else:
             pen.stripe(x, min(p_spans[index][0], DECODER_VDD_ROW - 0.145), p_spans[index][1])
             pen.via1(x, DECODER_VDD_ROW)
@@ -663,25 +683,24 @@ def turn_cell():
         band_rails(pen, 0, TURN_WIDTH, end=0.3, outer=pen in (top_upper, bottom_far))
 
     # ring turn: the last output of this row down to both inputs of the first tile of the other
-    top_lower.row(GAP_Y, OUT_X - STAGE_WIDTH, TURN_X)
-    top_lower.jog(TURN_X, -(HEIGHT - GAP_Y), GAP_Y)
+    top_lower.row(GAP_Y, OUT_X - STAGE_WIDTH, IN_PAD)
+    top_lower.riser(TURN_X, -(HEIGHT - GAP_Y), GAP_Y)
     for y in (GAP_Y, -GAP_Y, -(HEIGHT - GAP_Y)):
         top_lower.square(METAL1, TURN_X, y, 0.29)
-        top_lower.via1(TURN_X, y)
+        top_lower.stack_via(TURN_X, y)
 
     # tap buffer
     base, stages = TAP_BASE, []
     for index, widths in enumerate(TAP_BUFFER):
         pen = top_lower if index < 2 else bottom_near
         if index == 2:
-            base = TAP_BASE
+            base = TAP_BASE + PITCH / 2
         row_in, row_out = TAP_ROWS[index], TAP_ROWS[index + 1]
         if index == 2:
             row_in = -TAP_ROWS[2]
-        gates_x, outs, end = tap_stage(pen, base, widths, row_in, row_out)
+        gates_x, outs, end = tap_stage(pen, base, widths, row_in, row_out, first=index == 0)
         stages.append((pen, gates_x, outs, end))
         base = end + PITCH
-    top_lower.track(GAP_Y, TURN_X, stages[0][1][0])
     for index in (0, 2):
         pen, _, outs, _ = stages[index]
         pen.track(TAP_ROWS[index + 1], min(outs), max(stages[index + 1][1]))
@@ -708,7 +727,7 @@ def load_cell():
     """Stand-in for the counter's clock input on the dummy, in the turned row end only."""
     cell = gdstk.Cell("auroraring_clock_load")
     pen, near = Pen(cell, scale=1, offset=-HEIGHT), Pen(cell, scale=-1)
-    base = TAP_BASE + PITCH
+    base = TAP_BASE + 1.5 * PITCH
     (n1, p1), (n2, p2) = DUMMY_LOAD
     nets = ["load1", "supply", "load2"]
     p_spans = pen.strip(base, [p1, p2], nets, top=DECODER_P_TOP)
@@ -732,7 +751,7 @@ def load_cell():
 
     # dummy output, the last row of the tap buffer, up to the gates
     gate = gate_x(base, 0)
-    near.track(TAP_ROWS[4], gate, TAP_BASE + 1.2)
+    near.track(TAP_ROWS[4], gate, TAP_BASE + 2.5 * PITCH)
     near.via2(gate, TAP_ROWS[4])
     near.riser(gate, TAP_ROWS[4], HEIGHT - DECODER_PAD)
     return cell
