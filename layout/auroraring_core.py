@@ -504,7 +504,8 @@ def nand_cell(name="auroraring_nand", finger=2.4):
 
     # pull-down, two devices in four vertical fingers each
     nets = ["vss", "mid", "outa", "mid", "vss", "mid", "outa", "mid", "vss"]
-    near = {index: ((MID_ROW - 0.25, MID_ROW + 0.35) if net == "mid" else (OUTA_ROW - 0.35, OUTA_ROW + 0.35))
+    bottom = NAND_N_TOP - finger
+    near = {index: ((bottom, min(bottom + 0.6, NAND_N_TOP)) if net == "mid" else (max(NAND_N_TOP - 0.7, bottom), NAND_N_TOP))
             for index, net in enumerate(nets) if net != "vss"}
     spans = lower.strip(NAND_N, [finger] * 8, nets, top=NAND_N_TOP, only=near)
     starts = []
@@ -523,8 +524,9 @@ def nand_cell(name="auroraring_nand", finger=2.4):
         if net == "vss":
             lower.stripe(x, y1 - 0.05, VSS_RAIL[1] - 0.1)
         else:
-            lower.stripe(x, *near[index])
-            lower.via1(x, MID_ROW if net == "mid" else OUTA_ROW)
+            row = MID_ROW if net == "mid" else OUTA_ROW
+            lower.stripe(x, min(near[index][0], row - 0.15), max(near[index][1], row + 0.15))
+            lower.via1(x, row)
 
     # pull-up on the ring input and on start, and the precharge of the middle node
     p_nets = ["outa", "vdd", "outa", "vdd", "mid"]
