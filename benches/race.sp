@@ -95,6 +95,30 @@ xcore start cfg0 cfg1 cfg2 cfg3 cfg4 cfg5 cfg6 cfg7 cfg8 cfg9 cfg10 cfg11 cfg12 
 xcount tap cnt_rst_n q0 q1 q2 q3 q4 q5 q6 q7 q8 vdd vss auroraring_counter
 xwire_tap tap vss cparasitic c=0.5f
 
+* the kit's wiring factor of the corner on each ring node's extracted wiring, third race only
+* The extracted capacitors are plain elements that are not scaled at cap wcs or bcs, so the third race
+* adds a kit capacitor of (cap_cpara - 1) times the node's wiring as read by python3 -m auroraring.wiring.
+.param capscale=0
+.param wire0=4.49f wire1=3.2f wire2=3.2f wire3=3.2f wire4=4.863f wire5=3.2f wire6=3.2f wire7=3.2f wire8=4.699f wire9=4.437f wire10=3.2f wire11=3.2f wire12=3.2f wire13=4.888f wire14=3.2f wire15=3.2f wire16=3.2f wire17=4.692f
+xscale0 xcore.n0 vss cparasitic c={capscale*(1-1/cap_cpara)*wire0}
+xscale1 xcore.n1 vss cparasitic c={capscale*(1-1/cap_cpara)*wire1}
+xscale2 xcore.n2 vss cparasitic c={capscale*(1-1/cap_cpara)*wire2}
+xscale3 xcore.n3 vss cparasitic c={capscale*(1-1/cap_cpara)*wire3}
+xscale4 xcore.n4 vss cparasitic c={capscale*(1-1/cap_cpara)*wire4}
+xscale5 xcore.n5 vss cparasitic c={capscale*(1-1/cap_cpara)*wire5}
+xscale6 xcore.n6 vss cparasitic c={capscale*(1-1/cap_cpara)*wire6}
+xscale7 xcore.n7 vss cparasitic c={capscale*(1-1/cap_cpara)*wire7}
+xscale8 xcore.n8 vss cparasitic c={capscale*(1-1/cap_cpara)*wire8}
+xscale9 xcore.n9 vss cparasitic c={capscale*(1-1/cap_cpara)*wire9}
+xscale10 xcore.n10 vss cparasitic c={capscale*(1-1/cap_cpara)*wire10}
+xscale11 xcore.n11 vss cparasitic c={capscale*(1-1/cap_cpara)*wire11}
+xscale12 xcore.n12 vss cparasitic c={capscale*(1-1/cap_cpara)*wire12}
+xscale13 xcore.n13 vss cparasitic c={capscale*(1-1/cap_cpara)*wire13}
+xscale14 xcore.n14 vss cparasitic c={capscale*(1-1/cap_cpara)*wire14}
+xscale15 xcore.n15 vss cparasitic c={capscale*(1-1/cap_cpara)*wire15}
+xscale16 xcore.n16 vss cparasitic c={capscale*(1-1/cap_cpara)*wire16}
+xscale17 xcore.n17 vss cparasitic c={capscale*(1-1/cap_cpara)*wire17}
+
 * static pattern while start is low
 * Each race starts from these values (uic) in place of an operating point, which fails plain Newton
 * here and then needs hundreds of iterations of gmin stepping (about 1,200 at ss_cold).
@@ -141,6 +165,22 @@ if tuned_first > 0.5n and tuned_last > tuned_first
   echo "f_tuned_mhz = $&f_tuned"
 else
   echo "race tuned: measure failed"
+end
+
+alterparam tuned=0
+alterparam capscale=1
+reset
+delete all
+stop when v(q2) > 0.5 when v(start) > 0.9
+tran 10p 40n 0 20p uic
+let half = v(vdd)[1]/2
+meas tran scaled_first when v(xcore.n4)=$&half rise=1 td=0.5n
+meas tran scaled_last when v(xcore.n4)=$&half rise=4 td=0.5n
+if scaled_first > 0.5n and scaled_last > scaled_first
+  let f_scaled = 3/(scaled_last - scaled_first)/1e6
+  echo "f_zero_capscaled_mhz = $&f_scaled"
+else
+  echo "race capscaled: measure failed"
 end
 .endc
 

@@ -21,7 +21,7 @@ xrtrain train_source train vss rppd w=0.5u l=2u
 xdrive3 n3 train vdd vss sg13g2_buf_1
 xwire_train train vss cparasitic c=0.5f
 * ring node loads as extracted from the drawn core, whose stages have no inner loads here
-xwire_n3 n3 vss cparasitic c=17.5f
+xwire_n3 n3 vss cparasitic c=3.2f
 
 * stages 4 to 6 around the tap node
 xrcfg cfg_low vss vss rppd w=0.5u l=2u
@@ -29,9 +29,9 @@ xwire_cfg cfg_low vss cparasitic c=0.5f
 xstage4 n3 n4 cfg_low cfg_low vdd vss auroraring_stage
 xstage5 n4 n5 cfg_low cfg_low vdd vss auroraring_stage
 xstage6 n5 n6 cfg_low cfg_low vdd vss auroraring_stage
-xwire_n4 n4 vss cparasitic c=19.7f
-xwire_n5 n5 vss cparasitic c=17.5f
-xwire_n6 n6 vss cparasitic c=17.5f
+xwire_n4 n4 vss cparasitic c=4.9f
+xwire_n5 n5 vss cparasitic c=3.2f
+xwire_n6 n6 vss cparasitic c=3.2f
 xnext_n6 n6 vss cparasitic c=15f  $ stands for the input of stage 7
 
 * tap buffer and counter

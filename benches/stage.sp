@@ -2,9 +2,9 @@ one tunable stage between two stages, each inverter choice
 
 .include ../cells/auroraring_stage.spice
 
-* The stage netlist carries no wire loads since the core is drawn, so the stages here lack the 0.2 fF
-* that each rail, ground and inverter node had and the 0.1 fF to 0.5 fF on the decoder nodes. The ring
-* nodes keep 1 fF below, where the extracted core gives about 17.5 fF.
+* The stage netlist carries no wire loads since the core is drawn. The ring nodes below take the 3.2 fF
+* of a stage-to-stage node of the extracted core; its inverter output nodes, which the stage here
+* leaves bare, carry about 3.4 fF there.
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -32,40 +32,40 @@ xfirst0 drive0 c0_1 sel_low sel_low vdd vss auroraring_stage
 xdut0 c0_1 c0_2 sel_low sel_low vdd vss auroraring_stage
 xload0 c0_2 c0_3 sel_low sel_low vdd vss auroraring_stage
 xlast0 c0_3 c0_4 sel_low sel_low vdd vss auroraring_stage
-xwire_c0_1 c0_1 vss cparasitic c=1f
-xwire_c0_2 c0_2 vss cparasitic c=1f
-xwire_c0_3 c0_3 vss cparasitic c=1f
-xwire_c0_4 c0_4 vss cparasitic c=1f
+xwire_c0_1 c0_1 vss cparasitic c=3.2f
+xwire_c0_2 c0_2 vss cparasitic c=3.2f
+xwire_c0_3 c0_3 vss cparasitic c=3.2f
+xwire_c0_4 c0_4 vss cparasitic c=3.2f
 
 * inverter 1 in every stage: driver stage, stage under test, load stage and its own load
 xfirst1 drive1 c1_1 sel_high sel_low vdd vss auroraring_stage
 xdut1 c1_1 c1_2 sel_high sel_low vdd vss auroraring_stage
 xload1 c1_2 c1_3 sel_high sel_low vdd vss auroraring_stage
 xlast1 c1_3 c1_4 sel_high sel_low vdd vss auroraring_stage
-xwire_c1_1 c1_1 vss cparasitic c=1f
-xwire_c1_2 c1_2 vss cparasitic c=1f
-xwire_c1_3 c1_3 vss cparasitic c=1f
-xwire_c1_4 c1_4 vss cparasitic c=1f
+xwire_c1_1 c1_1 vss cparasitic c=3.2f
+xwire_c1_2 c1_2 vss cparasitic c=3.2f
+xwire_c1_3 c1_3 vss cparasitic c=3.2f
+xwire_c1_4 c1_4 vss cparasitic c=3.2f
 
 * inverter 2 in every stage: driver stage, stage under test, load stage and its own load
 xfirst2 drive2 c2_1 sel_low sel_high vdd vss auroraring_stage
 xdut2 c2_1 c2_2 sel_low sel_high vdd vss auroraring_stage
 xload2 c2_2 c2_3 sel_low sel_high vdd vss auroraring_stage
 xlast2 c2_3 c2_4 sel_low sel_high vdd vss auroraring_stage
-xwire_c2_1 c2_1 vss cparasitic c=1f
-xwire_c2_2 c2_2 vss cparasitic c=1f
-xwire_c2_3 c2_3 vss cparasitic c=1f
-xwire_c2_4 c2_4 vss cparasitic c=1f
+xwire_c2_1 c2_1 vss cparasitic c=3.2f
+xwire_c2_2 c2_2 vss cparasitic c=3.2f
+xwire_c2_3 c2_3 vss cparasitic c=3.2f
+xwire_c2_4 c2_4 vss cparasitic c=3.2f
 
 * inverter 3 in every stage: driver stage, stage under test, load stage and its own load
 xfirst3 drive3 c3_1 sel_high sel_high vdd vss auroraring_stage
 xdut3 c3_1 c3_2 sel_high sel_high vdd vss auroraring_stage
 xload3 c3_2 c3_3 sel_high sel_high vdd vss auroraring_stage
 xlast3 c3_3 c3_4 sel_high sel_high vdd vss auroraring_stage
-xwire_c3_1 c3_1 vss cparasitic c=1f
-xwire_c3_2 c3_2 vss cparasitic c=1f
-xwire_c3_3 c3_3 vss cparasitic c=1f
-xwire_c3_4 c3_4 vss cparasitic c=1f
+xwire_c3_1 c3_1 vss cparasitic c=3.2f
+xwire_c3_2 c3_2 vss cparasitic c=3.2f
+xwire_c3_3 c3_3 vss cparasitic c=3.2f
+xwire_c3_4 c3_4 vss cparasitic c=3.2f
 
 .control
 set num_threads=1
