@@ -171,6 +171,7 @@ Ring frequency attempts
 -----------------------
 
 Every attempt was run through the race bench at every corner, nominal devices, 20 ps maximum step.
+Attempts 1 to 3 ran on the schematic with the plan's loads, attempt 4 on the extracted folded core.
 
 =====================================================  ======  =======  ======  =======  ======
 Attempt (MHz)                                          tt      ss_cold  ss_hot  ff_cold  ff_hot
@@ -178,6 +179,7 @@ Attempt (MHz)                                          tt      ss_cold  ss_hot  
 1, steered stage (first cut)                           389.3   223.4    237.5   611.9    584.0
 2, power-gated stage at the architecture's sizes       429.2   250.1    262.7   668.5    625.7
 3, adopted sizes, shared diffusion, stiff selects      485.2   286.8    301.4   748.1    697.7
+4, folded tile, extracted core                        507.8   299.4    312.0   789.7    737.2
 =====================================================  ======  =======  ======  =======  ======
 
 At tt, headers and footers at six times the inverter width gave 498.0 MHz and at eight times 503.2 MHz
@@ -547,3 +549,87 @@ tt,ss_hot --samples 2`` gave COUNT 37 for 38 ring cycles at tt mismatch sample 2
 ring node n5 crossed twice fewer times than n4, so the pulse died at the tap as in the two earlier cases.
 The other seven races of that run counted exactly, and the CI run of commit a994ea3 gave the same races.
 count_exact_typical and count_exact stand in signoff/pending with this race.
+
+Folded stage tile
+-----------------
+
+The core is redrawn by ``layout/auroraring_core.py`` as two rows of nine tiles, 17.95 um by 14.7 um a
+stage tile, the injector tile 9.75 um wide and a row-end cell of 4.55 um at each end: 162.45 um by
+29.4 um, 4,776 um2 against the budget of 4,800 um2 (5,062 um2 before). Each stage tile holds two
+power-gated inverters in its lower half and two in its upper half, the mirror image about the VDD rail
+in the middle of the tile. In each half the two inverters stand at the tile's input edge, their gates
+joined by a poly bar in the gap between the n and p bands and contacted at the edge, and the two
+transmission gates stand at the output edge, with horizontal fingers on one shared output row in each
+diffusion. The output rows meet in a strap at the output edge, which carries on through the gap to the
+input bar of the next tile, 0.6 um away, and through the VDD rail on metal2 to the other half. Between
+inverters and gates lie the headers, the footers and the select decoder. Each inverter output reaches its
+gate on a metal3 line, the two lines of a half 1.15 um apart.
+
+The configuration bits come down from the outer edge on metal4, over those lines, to the decoder, and
+every select reaches the gates from the decoder's side, so no select or configuration line runs beside
+a ring node. The array keeps its point symmetry (element i is the image of element i+9, the tap at the
+top right against the dummy at the bottom left). The START buffer sits in the upper half of NAND A's tile
+and drives a metal2 bar on the centre line, from which the two NAND tiles, one the other turned, run
+their own START routes. The buffer's riser down to the bar is drawn in the NAND tile, so NAND B carries
+an unused copy of it and both NAND outputs see the same wiring.
+
+The row-end cell turns the ring on a metal3 line from the last output of one row to both inputs of the
+first tile of the other row, and holds the tap buffer, drawn from the table of widths ``TAP_BUFFER`` in
+the script (the widths of the tap buffer's schematic). Its first stage takes the ring node in the gap,
+like a ring stage, and its other stages sit in the bands with their inputs on metal3. Each stage takes as
+few vertical fingers as its band allows. The turned copy at the left end is the dummy, with the
+counter's clock gates drawn beside it as its load. Metal3 straps in the row-end cells join the three
+VSS rails and the two VDD rails.
+
+Fingers and devices of the extraction
+-------------------------------------
+
+Headers and footers are drawn as stacks of horizontal fingers: two fingers of 6 um a header and two of
+4.8 um a footer, the two of a half sharing their supply rows. In bands of 3.0 um and 2.7 um a vertical
+finger could not be longer than the band, which gave four fingers each in the first layout. The
+extraction, one device a finger, now holds 952 devices against 1,202 (56 a stage against 72; the
+schematic has 48). The stage schematic gives headers and footers ``ng=2`` and the junction areas of the
+drawn tile.
+
+Ring node wiring of the folded tile
+-----------------------------------
+
+The row ring_node_wiring of signoff/core.toml reads every capacitor of the extracted netlist
+(``python3 -m auroraring.wiring``, product code with its tests in tests/test_wiring.py) and sums, for each
+ring node, its capacitors to every other net, so that a capacitor between two ring nodes counts for both.
+``signoff sim signoff/core.toml wiring`` gives:
+
+=========================================  ==============  ===============
+Ring node                                  First layout    Folded tile
+=========================================  ==============  ===============
+stage to stage (n1 to n3, n5 to n7, ...)   17.5 fF         3.20 fF
+NAND outputs n0, n9                        9.7 fF, 9.6 fF  4.49 fF, 4.44 fF
+NAND inputs n17, n8                        17.4 fF         4.69 fF, 4.70 fF
+tap n4, dummy n13                          19.7 fF         4.86 fF, 4.89 fF
+=========================================  ==============  ===============
+
+The worst node is the dummy node n13 at 4.888 fF, against the limit of 5 fF of the row. Of a stage-to-stage
+node, 1.7 fF sits on the input side (the poly bar, the gate fingers in the gap and their contact) and
+1.5 fF on the output side (output rows, strap and the metal2 through the rail), mostly to the supplies.
+
+Wiring at the capacitance corners
+---------------------------------
+
+The kit scales its parasitic capacitors with the corner: ``cparasitic`` in its capacitor models
+multiplies by ``cap_cpara``, which the corner library of capacitors sets to 1.1 in ``cap_wcs`` and 0.9 in
+``cap_bcs`` (IHP SG13G2 ngspice models, capacitor corners). The extracted core's capacitors are plain
+elements, and signoff simulates them unscaled at every corner. The slow corners, which take cap wcs, are
+therefore optimistic by a tenth of the delay that the wiring adds. The race bench runs a third race in
+which each ring node carries a kit capacitor of (cap_cpara - 1) times its extracted wiring as read by the
+wiring measurement, and prints it as ``f_zero_capscaled_mhz``, judged by no row. The other nodes of the
+core (inverter outputs, rails, selects) are left unscaled in that figure.
+
+=================  ========  =========  ========  =========  ========
+race (MHz)         tt        ss_cold    ss_hot    ff_cold    ff_hot
+=================  ========  =========  ========  =========  ========
+f_zero_mhz         507.8     299.4      312.0     789.7      737.2
+capscaled          507.8     296.8      309.4     796.4      743.3
+=================  ========  =========  ========  =========  ========
+
+The figures come from ``signoff sim signoff/auroraring.toml race --corner X -j 1``, one corner a run,
+nominal devices.

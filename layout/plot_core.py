@@ -16,6 +16,7 @@ LAYERS = [
     ((8, 0), 0x3060e0, "Metal1"),
     ((10, 0), 0xa040c0, "Metal2"),
     ((30, 0), 0x20b0b0, "Metal3"),
+    ((50, 0), 0xe07020, "Metal4"),
 ]
 
 view = lay.LayoutView()
@@ -34,4 +35,4 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image(target, 1600, 180)
+view.save_image(target, 1200, 225)
