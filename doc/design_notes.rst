@@ -633,3 +633,105 @@ capscaled          507.8     296.8      309.4     796.4      743.3
 
 The figures come from ``signoff sim signoff/auroraring.toml race --corner X -j 1``, one corner a run,
 nominal devices.
+
+Gate input lines side by side
+-----------------------------
+
+The first extraction of a single stage tile (a scratch configuration of the tile alone) gave 6.4 fF on an
+inverter output node, 4.1 fF of it coupling to the other inverter output of the same half: both lines ran
+14 um on metal2 at minimum space in the gap, and the two drain stripes ran 6 um side by side 0.3 um
+apart. An inverter output sits on the ring path, so its load slows the stage about as a ring node's
+does. The lines now run on metal3, 1.15 um apart, the second inverter's diffusion is turned so that its
+drain lies at the far side, and the configuration bits moved to metal4 to leave metal3 free. The
+inverter outputs carry 3.2 fF to 3.6 fF, 0.9 fF of it mutual. The first cut of the transmission gates
+also ran their input rows full length beside the output row, 1.5 fF of coupling on each ring node. Their
+contacts now sit only at the jogs of the input lines and near the output strap.
+
+Ring nodes of the injector and the row ends over 5 fF
+-----------------------------------------------------
+
+The first extraction of the folded core gave 6.3 fF and 6.0 fF on the NAND outputs n0 and n9 and 5.9 fF
+and 6.0 fF on the turning nodes n4 and n13. The NAND's output row and its middle-node row ran 7 um side
+by side on metal2 0.6 um apart, and its output and middle-node stripes ran the full finger height beside
+each other (1.9 fF of coupling). The rows are now 1.8 um apart and each stripe is contacted only near its
+row. On the turning node, the first tap buffer stage took its input through a 6 um gate finger and a
+metal3 riser, and its poly sat under the riser of the third stage (1.0 fF of coupling to the buffer's
+inner nodes). The first stage now takes the node in the gap through a short bar, as a ring stage does,
+and the turn runs on metal3 in place of metal2. n4 and n13 came down to 4.86 fF and 4.89 fF.
+
+The START buffer sits above NAND A only, and its riser to the centre line first loaded n0 by 0.2 fF more
+than n9 and n17 by 0.1 fF more than n8. The riser is now part of the NAND tile, so NAND B carries an unused
+copy, and a shorter strap on the upper half of the NAND output keeps it away from the buffer. n0 and n9
+differ by 0.05 fF.
+
+Layout slips of the folded core
+-------------------------------
+
+The first full run of DRC and LVS found four slips. The START risers of the two NAND tiles met on the centre
+line with their via2s 0.15 um apart, which merged into vias of the wrong size (V2.a); the vias now sit
+0.25 um above and below the line, on a metal2 bar that crosses it. The stub from the NAND's precharge node
+to its riser was drawn as a track, which stretches short tracks to a minimum length, and it ran into the
+output strap's metal2: LVS found the middle node joined to the output and two p devices missing. It is a
+plain rectangle now and the NAND tile is 0.2 um wider. The substrate ties at the outer edges of the array
+had their diffusion on the edge of their implant (pSD.c1); the outer ties now start 0.03 um inside. The
+supply stripes of the tap buffer covered only part of their contacts (Cnt.h). No error remained:
+``signoff run signoff/core.toml --only drc,lvs`` gives 0 DRC errors and an LVS match.
+
+Wiring row
+----------
+
+The first version of the wiring measurement printed its figures with the bench's name in front, which
+signoff does not read as the figure, and ran at every corner without reading the corner's header, which
+signoff refuses as a figure that is not the circuit's. It now prints ``ring_node_max_ff``,
+``tap_node_ff`` and ``dummy_node_ff``, and its bench says that no corner bears on it; signoff still
+gives it the extracted netlist at each corner.
+
+Figures of the folded core
+--------------------------
+
+Every figure below is on the extracted folded core. Race and skew runs are single-threaded ngspice runs
+through ``signoff sim``, one corner a command; mismatch samples are signoff's seeds 1 and 2 (1 to 30 for
+the skew).
+
+========================================  ======================================================  ===========================================================
+Figure                                    Result                                                  Command
+========================================  ======================================================  ===========================================================
+Ring frequency, all-zero, nominal         507.8 (tt), 299.4 (ss_cold), 312.0 (ss_hot), 789.7      ``signoff sim signoff/auroraring.toml race --corner X -j 1``
+                                          (ff_cold), 737.2 MHz (ff_hot)
+Ring frequency, tuned stand-in            506.8 to 513.8 (tt), 300.1 to 303.8 (ss_cold), 312.0    same runs, samples 1 and 2
+                                          to 315.9 MHz (ss_hot)
+Ring frequency, wiring scaled by the kit  296.8 (ss_cold), 309.4 MHz (ss_hot)                     same runs, ``f_zero_capscaled_mhz``
+Ring at fast devices, 120 C, 1.08 V       517.0 MHz, tuned 515.1 to 523.3 MHz                     ``signoff sim benches/design.toml race --corner ff_hot --at vdd=1.08 -j 1``
+Injection skew, core alone, worst of 30   1.33 (tt), 3.34 (ss_cold), 2.27 (ss_hot), 0.80          ``signoff sim signoff/core.toml skew --corner X --samples 30 -j 1``
+                                          (ff_cold), 0.71 ps (ff_hot)
+Injection skew, whole bench, worst of 30  1.51 (tt), 3.12 (ss_cold), 2.51 (ss_hot), 0.94          ``signoff sim signoff/auroraring.toml skew --corner X --samples 30 -j 1``
+                                          (ff_cold), 0.77 ps (ff_hot)
+Element sigma(t_f - t_r), ss_cold         2.98 ps (sample 1), 4.32 ps (sample 2)                  four races of the core alone, below
+Worst ring node wiring                    4.888 fF (n13)                                          ``signoff sim signoff/core.toml wiring``
+Core area                                 4,776 um2 (162.45 um by 29.4 um)                        ``make gds``
+DRC, LVS                                  0 errors, match                                         ``signoff run signoff/core.toml --only drc,lvs``
+LU.b and wide-line spacing                0 violations                                            ``make rules``
+========================================  ======================================================  ===========================================================
+
+The race at tt took 2.6 min of CPU a run and about 3.5 min at the slow corners (three transients, three
+runs a corner). The tt figure is the fourth attempt at the 500 MHz row and the first to meet it. Against
+attempt 3, which ran the schematic with 1 fF on each ring node, the extracted ring nodes carry 3.2 fF
+and the devices carry the junctions of the drawn tile; no run separated which of the differences gives
+the 4.7%. The slow corners stay out of reach, as the floor of a 4:1 transmission-gate stage predicts, but
+above the 260 MHz budget and the 245 MHz that the throughput needs at ss_cold.
+
+The element sigma was measured on the extracted core alone, without the counter, all-zero configuration
+and every stage on inverter j in turn (j = 0 to 3), two revolutions of both edges, with the pooling of the
+sample bench. That netlist draws its mismatch in another order than the whole circuit, so the figure is a
+check of the budget, not the sample bench's own figure, which was not rerun here.
+
+Planted faults of the folded core
+---------------------------------
+
+Both faults of signoff/core.toml were remade for the new script. ring_turn_via leaves out the upper via
+stack of the ring turn at each row end, which opens the ring between stages 4 and 5 and between stages 12
+and 13; on a copy of the project with the patch applied, ``signoff run signoff/core.toml --only drc,lvs``
+passes DRC and fails LVS. weak_nand_b draws NAND B from a second copy of the NAND tile with 0.6 um
+pull-down fingers and sizes its schematic to match; on a copy, DRC and LVS pass and ``signoff sim
+signoff/core.toml skew --corner tt,ss_cold --samples 2`` gives 40.9 ps to 41.2 ps at tt and 64.6 ps to
+65.4 ps at ss_cold, so injection_skew_core fails.
