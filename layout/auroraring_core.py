@@ -154,13 +154,6 @@ class Pen:
         for index in range(count):
             self.square(CONT, x, middle - span / 2 + index * 0.34, 0.16)
 
-    def row_contacts(self, y, x0, x1):
-        count = max(1, int((x1 - x0 - 0.16) / 0.34 + 1e-6) + 1)
-        span = (count - 1) * 0.34
-        middle = (x0 + x1) / 2
-        for index in range(count):
-            self.square(CONT, middle - span / 2 + index * 0.34, y, 0.16)
-
     def strip(self, x, widths, nets, bottom=None, top=None, only=None):
         """Vertical gates on one diffusion, anchored at its bottom or its top edge."""
         def band(width):
