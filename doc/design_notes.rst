@@ -725,6 +725,11 @@ and every stage on inverter j in turn (j = 0 to 3), two revolutions of both edge
 sample bench. That netlist draws its mismatch in another order than the whole circuit, so the figure is a
 check of the budget, not the sample bench's own figure, which was not rerun here.
 
+The ring node loads of the pulse and saturation benches are now those of the extracted folded core
+(3.2 fF a node, 4.9 fF on the tap node), and the stage bench's ring nodes take 3.2 fF. With them,
+``signoff sim signoff/auroraring.toml pulse`` gives no hold error and ``signoff sim signoff/auroraring.toml
+saturate`` no failed check at any of the five corners. The stage bench (``make stage``) was not rerun.
+
 Planted faults of the folded core
 ---------------------------------
 
