@@ -740,3 +740,8 @@ passes DRC and fails LVS. weak_nand_b draws NAND B from a second copy of the NAN
 pull-down fingers and sizes its schematic to match; on a copy, DRC and LVS pass and ``signoff sim
 signoff/core.toml skew --corner tt,ss_cold --samples 2`` gives 40.9 ps to 41.2 ps at tt and 64.6 ps to
 65.4 ps at ss_cold, so injection_skew_core fails.
+
+``make core`` on the folded core (``signoff run signoff/core.toml -j 2``) ends in SIGNOFF PASS: DRC 0
+errors, LVS match, injection_skew_core 3.34 ps worst of 150 runs (ss_cold sample 24), ring_node_wiring
+4.888 fF, ring_turn_via caught by LVS and weak_nand_b caught by injection_skew_core (72.4 ps at ss_hot
+sample 4). The run took 18.7 minutes and 24.4 minutes of CPU.
