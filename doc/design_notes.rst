@@ -745,3 +745,20 @@ signoff/core.toml skew --corner tt,ss_cold --samples 2`` gives 40.9 ps to 41.2 p
 errors, LVS match, injection_skew_core 3.34 ps worst of 150 runs (ss_cold sample 24), ring_node_wiring
 4.888 fF, ring_turn_via caught by LVS and weak_nand_b caught by injection_skew_core (72.4 ps at ss_hot
 sample 4). The run took 18.7 minutes and 24.4 minutes of CPU.
+
+Schematic slower than the extracted core
+----------------------------------------
+
+On the folded core the schematic runs slower than the extraction: the race bench gives 469.4 MHz at tt
+on the schematic (``signoff sim signoff/auroraring.toml race --corner tt --schematic``, no wiring at all)
+against 507.8 MHz extracted. The stage bench says the same (``make stage``: 140.3 ps at tt, 232.8 ps at
+ss_cold and 227.6 ps at ss_hot, the mean of rise and fall, with 3.2 fF on its ring nodes and the drawn
+tile's junctions; 134.4 ps at tt with 1 fF). The cause is the kit's low-voltage MOS model, whose
+parameter ``pre_layout`` defaults to 1 in a schematic and lengthens the gate overlap (LOV) and shifts
+DLQ as an allowance for the layout's parasitics (IHP SG13G2 ngspice models, low-voltage MOS
+parameters). The extraction writes ``pre_layout=0`` on every device. In a scratch copy of the same runs
+at tt, the schematic with ``pre_layout=0`` added to every device gave 607.7 MHz and the extracted core
+with all its capacitors removed gave 603.0 MHz, within 0.8%. The allowance therefore costs the ring more
+than the folded tile's real wiring does, and the schematic benches with the extracted wire loads on top of
+it count the wiring twice. The benches keep the kit's default, so their figures remain pessimistic
+estimates; the extracted core is the reference.
