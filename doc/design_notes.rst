@@ -171,6 +171,7 @@ Ring frequency attempts
 -----------------------
 
 Every attempt was run through the race bench at every corner, nominal devices, 20 ps maximum step.
+Attempts 1 to 3 ran on the schematic with the plan's loads, attempt 4 on the extracted folded core.
 
 =====================================================  ======  =======  ======  =======  ======
 Attempt (MHz)                                          tt      ss_cold  ss_hot  ff_cold  ff_hot
@@ -178,6 +179,7 @@ Attempt (MHz)                                          tt      ss_cold  ss_hot  
 1, steered stage (first cut)                           389.3   223.4    237.5   611.9    584.0
 2, power-gated stage at the architecture's sizes       429.2   250.1    262.7   668.5    625.7
 3, adopted sizes, shared diffusion, stiff selects      485.2   286.8    301.4   748.1    697.7
+4, folded tile, extracted core                        507.8   299.4    312.0   789.7    737.2
 =====================================================  ======  =======  ======  =======  ======
 
 At tt, headers and footers at six times the inverter width gave 498.0 MHz and at eight times 503.2 MHz
@@ -682,3 +684,216 @@ Runt bench stopped at ff_cold
 The first full run of the new runt bench stopped at ff_cold. Each run ends ten element delays after the pulse,
 which at ff_cold is 0.8 ns, and the bench's own check asked for 1 ns of waveform after the pulse. The check now
 asks for 0.5 ns, and whether the ring nodes have come back to rest is checked on its own.
+
+Folded stage tile
+-----------------
+
+The core is redrawn by ``layout/auroraring_core.py`` as two rows of nine tiles, 17.95 um by 14.7 um a
+stage tile, the injector tile 9.75 um wide and a row-end cell of 4.55 um at each end: 162.45 um by
+29.4 um, 4,776 um2 against the budget of 4,800 um2 (5,062 um2 before). Each stage tile holds two
+power-gated inverters in its lower half and two in its upper half, the mirror image about the VDD rail
+in the middle of the tile. In each half the two inverters stand at the tile's input edge, their gates
+joined by a poly bar in the gap between the n and p bands and contacted at the edge, and the two
+transmission gates stand at the output edge, with horizontal fingers on one shared output row in each
+diffusion. The output rows meet in a strap at the output edge, which carries on through the gap to the
+input bar of the next tile, 0.6 um away, and through the VDD rail on metal2 to the other half. Between
+inverters and gates lie the headers, the footers and the select decoder. Each inverter output reaches its
+gate on a metal3 line, the two lines of a half 1.15 um apart.
+
+The configuration bits come down from the outer edge on metal4, over those lines, to the decoder, and
+every select reaches the gates from the decoder's side, so no select or configuration line runs beside
+a ring node. The array keeps its point symmetry (element i is the image of element i+9, the tap at the
+top right against the dummy at the bottom left). The START buffer sits in the upper half of NAND A's tile
+and drives a metal2 bar on the centre line, from which the two NAND tiles, one the other turned, run
+their own START routes. The buffer's riser down to the bar is drawn in the NAND tile, so NAND B carries
+an unused copy of it and both NAND outputs see the same wiring.
+
+The row-end cell turns the ring on a metal3 line from the last output of one row to both inputs of the
+first tile of the other row, and holds the tap buffer, drawn from the table of widths ``TAP_BUFFER`` in
+the script (the widths of the tap buffer's schematic). Its first stage takes the ring node in the gap,
+like a ring stage, and its other stages sit in the bands with their inputs on metal3. Each stage takes as
+few vertical fingers as its band allows. The turned copy at the left end is the dummy, with the
+counter's clock gates drawn beside it as its load. Metal3 straps in the row-end cells join the three
+VSS rails and the two VDD rails.
+
+Fingers and devices of the extraction
+-------------------------------------
+
+Headers and footers are drawn as stacks of horizontal fingers: two fingers of 6 um a header and two of
+4.8 um a footer, the two of a half sharing their supply rows. In bands of 3.0 um and 2.7 um a vertical
+finger could not be longer than the band, which gave four fingers each in the first layout. The
+extraction, one device a finger, now holds 952 devices against 1,202 (56 a stage against 72; the
+schematic has 48). The stage schematic gives headers and footers ``ng=2`` and the junction areas of the
+drawn tile.
+
+Ring node wiring of the folded tile
+-----------------------------------
+
+The row ring_node_wiring of signoff/core.toml reads every capacitor of the extracted netlist
+(``python3 -m auroraring.wiring``, product code with its tests in tests/test_wiring.py) and sums, for each
+ring node, its capacitors to every other net, so that a capacitor between two ring nodes counts for both.
+``signoff sim signoff/core.toml wiring`` gives:
+
+=========================================  ==============  ===============
+Ring node                                  First layout    Folded tile
+=========================================  ==============  ===============
+stage to stage (n1 to n3, n5 to n7, ...)   17.5 fF         3.20 fF
+NAND outputs n0, n9                        9.7 fF, 9.6 fF  4.49 fF, 4.44 fF
+NAND inputs n17, n8                        17.4 fF         4.69 fF, 4.70 fF
+tap n4, dummy n13                          19.7 fF         4.86 fF, 4.89 fF
+=========================================  ==============  ===============
+
+The worst node is the dummy node n13 at 4.888 fF, against the limit of 5 fF of the row. Of a stage-to-stage
+node, 1.7 fF sits on the input side (the poly bar, the gate fingers in the gap and their contact) and
+1.5 fF on the output side (output rows, strap and the metal2 through the rail), mostly to the supplies.
+
+Wiring at the capacitance corners
+---------------------------------
+
+The kit scales its parasitic capacitors with the corner: ``cparasitic`` in its capacitor models
+multiplies by ``cap_cpara``, which the corner library of capacitors sets to 1.1 in ``cap_wcs`` and 0.9 in
+``cap_bcs`` (IHP SG13G2 ngspice models, capacitor corners). The extracted core's capacitors are plain
+elements, and signoff simulates them unscaled at every corner. The slow corners, which take cap wcs, are
+therefore optimistic by a tenth of the delay that the wiring adds. The race bench runs a third race in
+which each ring node carries a kit capacitor of (cap_cpara - 1) times its extracted wiring as read by the
+wiring measurement, and prints it as ``f_zero_capscaled_mhz``, judged by no row. The other nodes of the
+core (inverter outputs, rails, selects) are left unscaled in that figure.
+
+=================  ========  =========  ========  =========  ========
+race (MHz)         tt        ss_cold    ss_hot    ff_cold    ff_hot
+=================  ========  =========  ========  =========  ========
+f_zero_mhz         507.8     299.4      312.0     789.7      737.2
+capscaled          507.8     296.8      309.4     796.4      743.3
+=================  ========  =========  ========  =========  ========
+
+The figures come from ``signoff sim signoff/auroraring.toml race --corner X -j 1``, one corner a run,
+nominal devices.
+
+Gate input lines side by side
+-----------------------------
+
+The first extraction of a single stage tile (a scratch configuration of the tile alone) gave 6.4 fF on an
+inverter output node, 4.1 fF of it coupling to the other inverter output of the same half: both lines ran
+14 um on metal2 at minimum space in the gap, and the two drain stripes ran 6 um side by side 0.3 um
+apart. An inverter output sits on the ring path, so its load slows the stage about as a ring node's
+does. The lines now run on metal3, 1.15 um apart, the second inverter's diffusion is turned so that its
+drain lies at the far side, and the configuration bits moved to metal4 to leave metal3 free. The
+inverter outputs carry 3.2 fF to 3.6 fF, 0.9 fF of it mutual. The first cut of the transmission gates
+also ran their input rows full length beside the output row, 1.5 fF of coupling on each ring node. Their
+contacts now sit only at the jogs of the input lines and near the output strap.
+
+Ring nodes of the injector and the row ends over 5 fF
+-----------------------------------------------------
+
+The first extraction of the folded core gave 6.3 fF and 6.0 fF on the NAND outputs n0 and n9 and 5.9 fF
+and 6.0 fF on the turning nodes n4 and n13. The NAND's output row and its middle-node row ran 7 um side
+by side on metal2 0.6 um apart, and its output and middle-node stripes ran the full finger height beside
+each other (1.9 fF of coupling). The rows are now 1.8 um apart and each stripe is contacted only near its
+row. On the turning node, the first tap buffer stage took its input through a 6 um gate finger and a
+metal3 riser, and its poly sat under the riser of the third stage (1.0 fF of coupling to the buffer's
+inner nodes). The first stage now takes the node in the gap through a short bar, as a ring stage does,
+and the turn runs on metal3 in place of metal2. n4 and n13 came down to 4.86 fF and 4.89 fF.
+
+The START buffer sits above NAND A only, and its riser to the centre line first loaded n0 by 0.2 fF more
+than n9 and n17 by 0.1 fF more than n8. The riser is now part of the NAND tile, so NAND B carries an unused
+copy, and a shorter strap on the upper half of the NAND output keeps it away from the buffer. n0 and n9
+differ by 0.05 fF.
+
+Layout slips of the folded core
+-------------------------------
+
+The first full run of DRC and LVS found four slips. The START risers of the two NAND tiles met on the centre
+line with their via2s 0.15 um apart, which merged into vias of the wrong size (V2.a); the vias now sit
+0.25 um above and below the line, on a metal2 bar that crosses it. The stub from the NAND's precharge node
+to its riser was drawn as a track, which stretches short tracks to a minimum length, and it ran into the
+output strap's metal2: LVS found the middle node joined to the output and two p devices missing. It is a
+plain rectangle now and the NAND tile is 0.2 um wider. The substrate ties at the outer edges of the array
+had their diffusion on the edge of their implant (pSD.c1); the outer ties now start 0.03 um inside. The
+supply stripes of the tap buffer covered only part of their contacts (Cnt.h). No error remained:
+``signoff run signoff/core.toml --only drc,lvs`` gives 0 DRC errors and an LVS match.
+
+Wiring row
+----------
+
+The first version of the wiring measurement printed its figures with the bench's name in front, which
+signoff does not read as the figure, and ran at every corner without reading the corner's header, which
+signoff refuses as a figure that is not the circuit's. It now prints ``ring_node_max_ff``,
+``tap_node_ff`` and ``dummy_node_ff``, and its bench says that no corner bears on it; signoff still
+gives it the extracted netlist at each corner.
+
+Figures of the folded core
+--------------------------
+
+Every figure below is on the extracted folded core. Race and skew runs are single-threaded ngspice runs
+through ``signoff sim``, one corner a command; mismatch samples are signoff's seeds 1 and 2 (1 to 30 for
+the skew).
+
+========================================  ======================================================  ===========================================================
+Figure                                    Result                                                  Command
+========================================  ======================================================  ===========================================================
+Ring frequency, all-zero, nominal         507.8 (tt), 299.4 (ss_cold), 312.0 (ss_hot), 789.7      ``signoff sim signoff/auroraring.toml race --corner X -j 1``
+                                          (ff_cold), 737.2 MHz (ff_hot)
+Ring frequency, tuned stand-in            506.8 to 513.8 (tt), 300.1 to 303.8 (ss_cold), 312.0    same runs, samples 1 and 2
+                                          to 315.9 MHz (ss_hot)
+Ring frequency, wiring scaled by the kit  296.8 (ss_cold), 309.4 MHz (ss_hot)                     same runs, ``f_zero_capscaled_mhz``
+Ring at fast devices, 120 C, 1.08 V       517.0 MHz, tuned 515.1 to 523.3 MHz                     ``signoff sim benches/design.toml race --corner ff_hot --at vdd=1.08 -j 1``
+Injection skew, core alone, worst of 30   1.33 (tt), 3.34 (ss_cold), 2.27 (ss_hot), 0.80          ``signoff sim signoff/core.toml skew --corner X --samples 30 -j 1``
+                                          (ff_cold), 0.71 ps (ff_hot)
+Injection skew, whole bench, worst of 30  1.51 (tt), 3.12 (ss_cold), 2.51 (ss_hot), 0.94          ``signoff sim signoff/auroraring.toml skew --corner X --samples 30 -j 1``
+                                          (ff_cold), 0.77 ps (ff_hot)
+Element sigma(t_f - t_r), ss_cold         2.98 ps (sample 1), 4.32 ps (sample 2)                  four races of the core alone, below
+Worst ring node wiring                    4.888 fF (n13)                                          ``signoff sim signoff/core.toml wiring``
+Core area                                 4,776 um2 (162.45 um by 29.4 um)                        ``make gds``
+DRC, LVS                                  0 errors, match                                         ``signoff run signoff/core.toml --only drc,lvs``
+LU.b and wide-line spacing                0 violations                                            ``make rules``
+========================================  ======================================================  ===========================================================
+
+The race at tt took 2.6 min of CPU a run and about 3.5 min at the slow corners (three transients, three
+runs a corner). The tt figure is the fourth attempt at the 500 MHz row and the first to meet it. Against
+attempt 3, which ran the schematic with 1 fF on each ring node, the extracted ring nodes carry 3.2 fF
+and the devices carry the junctions of the drawn tile; no run separated which of the differences gives
+the 4.7%. The slow corners stay out of reach, as the floor of a 4:1 transmission-gate stage predicts, but
+above the 260 MHz budget and the 245 MHz that the throughput needs at ss_cold.
+
+The element sigma was measured on the extracted core alone, without the counter, all-zero configuration
+and every stage on inverter j in turn (j = 0 to 3), two revolutions of both edges, with the pooling of the
+sample bench. That netlist draws its mismatch in another order than the whole circuit, so the figure is a
+check of the budget, not the sample bench's own figure, which was not rerun here.
+
+The ring node loads of the pulse and saturation benches are now those of the extracted folded core
+(3.2 fF a node, 4.9 fF on the tap node), and the stage bench's ring nodes take 3.2 fF. With them,
+``signoff sim signoff/auroraring.toml pulse`` gives no hold error and ``signoff sim signoff/auroraring.toml
+saturate`` no failed check at any of the five corners. The stage bench (``make stage``) was not rerun.
+
+Planted faults of the folded core
+---------------------------------
+
+Both faults of signoff/core.toml were remade for the new script. ring_turn_via leaves out the upper via
+stack of the ring turn at each row end, which opens the ring between stages 4 and 5 and between stages 12
+and 13; on a copy of the project with the patch applied, ``signoff run signoff/core.toml --only drc,lvs``
+passes DRC and fails LVS. weak_nand_b draws NAND B from a second copy of the NAND tile with 0.6 um
+pull-down fingers and sizes its schematic to match; on a copy, DRC and LVS pass and ``signoff sim
+signoff/core.toml skew --corner tt,ss_cold --samples 2`` gives 40.9 ps to 41.2 ps at tt and 64.6 ps to
+65.4 ps at ss_cold, so injection_skew_core fails.
+
+``make core`` on the folded core (``signoff run signoff/core.toml -j 2``) ends in SIGNOFF PASS: DRC 0
+errors, LVS match, injection_skew_core 3.34 ps worst of 150 runs (ss_cold sample 24), ring_node_wiring
+4.888 fF, ring_turn_via caught by LVS and weak_nand_b caught by injection_skew_core (72.4 ps at ss_hot
+sample 4). The run took 18.7 minutes and 24.4 minutes of CPU.
+
+Schematic slower than the extracted core
+----------------------------------------
+
+On the folded core the schematic runs slower than the extraction: the race bench gives 469.4 MHz at tt
+on the schematic (``signoff sim signoff/auroraring.toml race --corner tt --schematic``, no wiring at all)
+against 507.8 MHz extracted. The stage bench says the same (``make stage``: 140.3 ps at tt, 232.8 ps at
+ss_cold and 227.6 ps at ss_hot, the mean of rise and fall, with 3.2 fF on its ring nodes and the drawn
+tile's junctions; 134.4 ps at tt with 1 fF). The cause is the kit's low-voltage MOS model, whose
+parameter ``pre_layout`` defaults to 1 in a schematic and lengthens the gate overlap (LOV) and shifts
+DLQ as an allowance for the layout's parasitics (IHP SG13G2 ngspice models, low-voltage MOS
+parameters). The extraction writes ``pre_layout=0`` on every device. In a scratch copy of the same runs
+at tt, the schematic with ``pre_layout=0`` added to every device gave 607.7 MHz and the extracted core
+with all its capacitors removed gave 603.0 MHz, within 0.8%. The allowance therefore costs the ring more
+than the folded tile's real wiring does, and the schematic benches with the extracted wire loads on top of
+it count the wiring twice. The benches keep the kit's default, so their figures remain pessimistic
+estimates; the extracted core is the reference.
