@@ -1,7 +1,7 @@
 """Runt bench, run outside CI: the depth of a runt at the ring tap node that stage 5 answers, against the depth
 that the tap buffer and counter count.
 
-    python3 benches/runt.py tt ss_cold ss_hot ff_cold ff_hot [--wire 5e-15] [--tapbuf FILE] [-j 2]
+    python3 benches/runt.py tt ss_cold ss_hot ff_cold ff_hot [--wire 3.2e-15] [--tap-wire 4.85e-15] [--tapbuf FILE] [-j 2]
 """
 
 import argparse
@@ -29,10 +29,12 @@ BISECTIONS = 30
 NODES = ["n2", "n3", "n4", "n5", "n6", "tap"] + [f"q{bit}" for bit in range(9)]
 
 
-def deck(corner, phase, width, wire, tapbuf):
+def deck(corner, phase, width, wire, tapbuf, tap_wire=None):
     vdd = CORNERS[corner][1]
     rest, peak = (0, vdd) if phase == "high" else (vdd, 0)
-    loads = "\n".join(f"xwire_{node} {node} vss cparasitic c={wire:.4e}" for node in ("n2", "n3", "n4", "n5", "n6"))
+    tap_wire = wire if tap_wire is None else tap_wire
+    loads = "\n".join(f"xwire_{node} {node} vss cparasitic c={tap_wire if node == 'n4' else wire:.4e}"
+                      for node in ("n2", "n3", "n4", "n5", "n6"))
     synchronizer = "\n".join(f"xload_q{bit} q{bit} vss cparasitic c=3.6f" for bit in range(9))
     stop = FIRST + width + SETTLE * CORNERS[corner][4] / 18
     return f"""runt at the tap node, {corner}, {phase} phase, source pulse {width * 1e12:.4f} ps
@@ -113,7 +115,7 @@ def judge(table, corner, phase):
     return depth, bool(answered), bool(count)
 
 
-def search(corner, phase, wire, tapbuf, folder):
+def search(corner, phase, wire, tapbuf, folder, tap_wire=None):
     """Both thresholds of one corner and phase, with the runs and their CPU."""
     runs, cpu = {}, [0.0]
 
@@ -121,7 +123,7 @@ def search(corner, phase, wire, tapbuf, folder):
         name = f"w{len(runs):02d}"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "runt.txt").unlink(missing_ok=True)
-        _, seconds = simulate(folder, name, deck(corner, phase, width, wire, tapbuf))
+        _, seconds = simulate(folder, name, deck(corner, phase, width, wire, tapbuf, tap_wire))
         cpu[0] += seconds
         (folder / "runt.txt").rename(folder / f"{name}.txt")
         runs[width] = judge(read_table(folder / f"{name}.txt"), corner, phase)
@@ -181,7 +183,8 @@ def thresholds(run, element, label):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("corners", nargs="+", choices=sorted(CORNERS))
-    parser.add_argument("--wire", type=float, default=5e-15, help="wiring of every ring node, in F")
+    parser.add_argument("--wire", type=float, default=3.2e-15, help="wiring of a ring node, in F, as extracted")
+    parser.add_argument("--tap-wire", type=float, default=4.85e-15, help="wiring of the tap node, in F, as extracted")
     parser.add_argument("--tapbuf", default=str(ROOT / "cells/auroraring_tapbuf.spice"))
     parser.add_argument("--out", default="build/runt")
     parser.add_argument("-j", "--jobs", type=int, default=2)
@@ -192,11 +195,11 @@ def main():
 
     jobs = [(corner, phase) for corner in arguments.corners for phase in PHASES]
     folders = {job: Path(arguments.out) / f"{job[0]}_{job[1]}" for job in jobs}
-    print(f"# ring node wiring {arguments.wire * 1e15:.1f} fF, tap buffer {tapbuf}, method trap, reltol 1e-4, 5 ps maximum step")
+    print(f"# ring node wiring {arguments.wire * 1e15:.2f} fF, tap node {arguments.tap_wire * 1e15:.2f} fF, tap buffer {tapbuf}, method trap, reltol 1e-4, 5 ps maximum step")
     print(f"{'corner':8} {'phase':5} {'stage 5 (mV)':>14} {'counter (mV)':>14} {'gap (mV)':>9} {'runs':>5} {'cpu (s)':>8}")
     worst = 0.0
     with ThreadPoolExecutor(arguments.jobs) as pool:
-        found = pool.map(lambda job: search(*job, arguments.wire, tapbuf, folders[job]), jobs)
+        found = pool.map(lambda job: search(*job, arguments.wire, tapbuf, folders[job], arguments.tap_wire), jobs)
         for (corner, phase), (brackets, runs, cpu) in zip(jobs, found):
             stage5, counter = (np.mean(bracket) for bracket in brackets)
             gap = counter - stage5
