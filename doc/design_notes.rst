@@ -636,8 +636,26 @@ and hot below, which no ratio of one inverter removes.
 The match holds for the wiring it was sized at. With the first layout's 17.5 fF on every ring node
 (``python3 benches/runt.py tt ss_cold ss_hot ff_cold ff_hot --wire 17.5e-15``) stage 5's thresholds move by
 less than 5 mV, but the runt at the tap is slower, the buffer counts it 30 mV to 60 mV shallower, and the
-gap reaches -57.7 mV at ff_hot, over the budget. The bench must be run again with the extracted wiring of the
-redrawn core.
+gap reaches -57.7 mV at ff_hot, over the budget. With the extracted wiring of the folded core, 3.2 fF on a
+ring node and 4.85 fF on the tap node (``make runt``, now the bench's defaults), the tap buffer drawn at these
+widths gives:
+
+=======  =====  ============  ============  ========  =======
+Corner   Phase  Stage 5 (mV)  Counter (mV)  Gap (mV)  CPU (s)
+=======  =====  ============  ============  ========  =======
+tt       high   222.5         220.7         -1.8      100
+tt       low    367.7         363.3         -4.3      103
+ss_cold  high   254.3         273.6         +19.3     132
+ss_cold  low    368.8         390.5         +21.7     140
+ss_hot   high   213.0         219.8         +6.8      130
+ss_hot   low    342.7         340.1         -2.6      124
+ff_cold  high   242.4         226.9         -15.5     87
+ff_cold  low    380.0         376.4         -3.5      77
+ff_hot   high   219.2         192.6         -26.6     118
+ff_hot   low    348.9         330.7         -18.2     90
+=======  =====  ============  ============  ========  =======
+
+The worst gap is 26.6 mV at ff_hot, within the 40 mV budget.
 
 The slower first stage costs pulse width. ``make pulse`` now counts phases down to 433.5 ps high and 461.7 ps
 low at ss_hot against a budget of 466.6 ps (396.6 ps and 388.9 ps with the earlier buffer), and 150.3 ps and
