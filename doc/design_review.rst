@@ -220,6 +220,94 @@ sample bench). Findings F1 to F10 concern the first cut and G1 to G5 the revised
      - Headers and footers at four times the inverter width.
      - Core area figure, not yet built (the core is not drawn yet).
 
+Review of the drawn core
+------------------------
+
+The first drawn core was read and run, and the plan was revised (reading of a ring cycle, tap buffer, layout,
+budgets, characterisation). Findings H1 to H11 concern that core and the revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The reading of a ring cycle as a bare rising VDD/2 crossing at the tap counted runts that stage 5
+       never answered, in three races (ff_cold 0xcf827c66, ss_hot 0x651605e5, tt 0x664c8904), and the
+       tap buffer did not count them, so COUNT read one short.
+     - serious
+     - A cycle is a tap rise that ring node n5 answers with its own fall. The tap buffer's first stage
+       is 0.3/0.3 um, which puts its runt thresholds within 26.6 mV of stage 5's at every corner and
+       for both phases (budget 40 mV). No replica of a ring element stands in front of the buffer.
+     - Rows count_exact_typical and count_exact, the tests of the reading in tests/test_waveform.py,
+       ``make runt`` (design notes, 'Runt thresholds of stage 5 and the tap buffer').
+   * - H2
+     - Each drawn ring node carried 17.5 fF of wiring and coupling, so the extracted ring ran 221 MHz at
+       ss_cold, where 8 Mb/s at a mean of 85 needs 245 MHz.
+     - serious
+     - Folded stage tile with abutting tiles and no select track beside a ring node. The worst node now
+       carries 4.87 fF and a stage-to-stage node 3.2 fF, and the extracted ring runs 299.4 MHz at
+       ss_cold.
+     - Row ring_node_wiring of signoff/core.toml, the race bench on the extracted core, the model's
+       throughput row.
+   * - H3
+     - count_exact_typical and count_exact went back to the pending list after they had been met.
+     - serious
+     - Both leave the pending list with H1, and a later miss is mended as a design fault.
+     - CI.
+   * - H4
+     - CI took 71.5 minutes and 535 CPU-minutes, 90% of it in ten sample runs of 2,269 s to 3,259 s.
+     - serious
+     - Fewer fingers (952 extracted devices against 1,202), characterisation and checks on a deck of the
+       core alone that draws the whole circuit's mismatch, a characterisation that sees the previous
+       stage's inverter, and races aimed lower above 30 cycles.
+     - The CPU that the sample bench prints and the time of CI (results below).
+   * - H5
+     - A 2,000 um2 core lay below the kit's density for about 2,400 um of gate width.
+     - serious
+     - Budget 4,800 um2. The folded core takes 4,776 um2.
+     - The area that ``make core`` prints (figure auroraring_core.area_um2).
+   * - H6
+     - The upper end of the element mismatch budget had no failing case.
+     - minor
+     - Budget 2.5 ps or more at ss_cold, and the tuning yield judges the upper side.
+     - element_sigma_ps of the sample bench, row tuning_yield.
+   * - H7
+     - The synchronizer's time constants were overstated, 7.5 of them in half a CLK period at ss_cold.
+     - minor
+     - The design notes state the rate of the two-rank chain, 3.3 s between failures of continuous
+       racing at ss_cold, and show that a failure changes no published count.
+     - ``make synchronizer`` (figure mtbf_chain_s), design notes 'Metastability of the synchronizer
+       flop'.
+   * - H8
+     - 500 MHz at tt was thought out of reach on a drawn core.
+     - minor
+     - The folded core is the fourth tt attempt, and it runs 507.8 MHz at tt.
+     - Row ring_frequency_zero at tt, design notes 'Ring frequency attempts'.
+   * - H9
+     - The runt bench replayed the tap from an ideal source at three corners.
+     - minor
+     - Runts are made by a real stage 3 and stage 4 at all five corners, for both phases.
+     - ``make runt``.
+   * - H10
+     - With every stage on one inverter in the characterisation, the checks' Delta missed the prediction
+       by 10 ps rms.
+     - serious
+     - Each element's delay is d_i(a) + p_i(c), own and previous stage's inverter, fixed by eight
+       characterisation races. The model takes the same form.
+     - prediction_rms_ps of the sample bench (results below), row model_frequency_agreement.
+   * - H11
+     - The kit scales its parasitic capacitors by 1.1 at cap wcs and 0.9 at bcs, and signoff simulates the
+       extracted capacitors unscaled, so the slow-corner ring is optimistic.
+     - minor
+     - The race bench prints f_zero_capscaled_mhz with the kit's factor carried on the extracted ring node
+       wiring, 296.8 MHz at ss_cold and 309.4 MHz at ss_hot against 299.4 MHz and 312.0 MHz unscaled.
+     - Race bench; a 'tool:' row in signoff/pending.
+
 Recorded runs
 -------------
 
