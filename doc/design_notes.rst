@@ -664,6 +664,16 @@ about 1%. The pulse bench's retention run gives no hold errors at every corner a
 failed checks (``signoff sim signoff/auroraring.toml pulse`` and ``saturate``, one corner at a time). The
 sample bench and the other whole-circuit benches were not run with the new buffer.
 
+With the folded core's loads (3.2 fF on a ring node, 4.9 fF on the tap node) and this buffer, ``make pulse``
+gives at ss_hot an element delay of 242.9 ps and a budget of 373.7 ps, and counts phases down to 357.1 ps high
+and 377.0 ps low, so the low phase misses the budget by 3.3 ps (0.9%). In the low phase the counter counted
+exactly the pulses that stage 5 passed at every width of the sweep. In the high phase one width of the
+bisection (a 352 ps phase at the tap) lay between the two thresholds, where stage 5 passed five pulses and
+the counter counted four. That is the residual band of the runt bench at ss_hot (+6.8 mV, the counter
+needing the deeper pulse), which a bisection finds whenever the counter's threshold lies above stage 5's.
+At ff_cold the budget is 145.0 ps, the phases counted are 130.9 ps high and 145.0 ps low, and no width lay
+between the thresholds (``make pulse``, nominal devices).
+
 Races at risk from the residual gap
 -----------------------------------
 
