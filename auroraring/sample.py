@@ -1,7 +1,9 @@
 """Sample bench: COUNT against the ring cycles read from the tap waveform, on the whole circuit.
 
-Every whole-circuit run of a sample uses one deck text and changes only the stop time and the register writes,
-so every run sees the same mismatch draws. The bench compares the deck texts to confirm it."""
+The element delays are characterised, and the picked configurations checked, on a deck that holds the core
+alone with its tap load. The core is the first instance there and in the whole circuit, so the kit draws the
+same mismatch for it in both. Only the two final races run on the whole circuit. Every deck of one kind is the
+same text but for its stop time and stimulus, and the bench compares the texts to confirm it."""
 
 import os
 import re
@@ -18,40 +20,49 @@ from .waveform import RING, MeasureError
 CLK_PERIOD = 5e-9
 CLK_FIRST_RISE = 2.5e-9
 RESET_RELEASE = 1e-9
-# aimed a little above 40 cycles, so a checked race whose check errs by a quarter stays above 30
-AIM = 44
+AIM = 40
 RE_AIM = (33, 60)
 WINDOW = (30, 100)
 CANDIDATES = 20000
 SETTLE_PERIOD = 0.4e-9
 SETTLE_PRESET = 250
-CHARACTERISE_REVOLUTIONS = 2
+CHARACTERISE_REVOLUTIONS = 3
 CHECK_PHASES = 4
 CHECK_REVOLUTIONS = CHECK_PHASES + 1
 XTRTOL = 7
 MAX_STEP = 50e-12
 RING_FLOOR = 200e6
+PARALLEL_RUNS = 3
 
 # The shrinking phase loses more than Delta a revolution in its last revolutions, so a race ends about where
 # the linear prediction puts the phase at four and a half element delays, not at the two of the collapse gap
 # itself (fitted to the four final races at tt of the power-gated ring, 32 to 70 cycles).
 AIM_GAP_ELEMENTS = 4.5
 
-# The characterisation predicts Delta of a configuration to within a factor of about 2 either way, because an
-# element's delay also depends on the inverter selected in the next stage. The check measures it, so the
-# bench checks two configurations of each sign and re-aims with two more where neither lands well.
 PICKS_PER_SIGN = 2
 
-# Revolution periods used only to lay out the register writes of the characterisation and check runs. They
-# are the sample bench's periods on the schematic core, scaled by the race bench's ring frequency on the
-# schematic and on the extracted core. A run whose races end up with too few revolutions fails.
+# Revolution periods used only to lay out the characterisation races, from the characterisation races of the
+# extracted core in CI. A run whose races end up with too few revolutions fails.
 REVOLUTION_ESTIMATE = {"tt": 2.72e-9, "ss_cold": 4.59e-9, "ss_hot": 4.45e-9, "ff_cold": 1.72e-9, "ff_hot": 1.87e-9}
 REVOLUTION_DEFAULT = 4.5e-9
 
-STAGE_ELEMENTS = [stage if stage <= 8 else stage + 1 for stage in range(1, 17)]
-RING_NODES = [f"xdut.xcore.n{element}" for element in range(RING)]
+# core deck timing: START edges, configuration edges, and START held low for a revolution and a half, so
+# the ring is static again before the configuration changes
+CORE_FIRST_START = 1e-9
+START_EDGE = 60e-12
+CFG_EDGE = 100e-12
+IDLE_REVOLUTIONS = 1.5
+
+STAGES = 16
+NANDS = (0, 9)
+STAGE_ELEMENTS = [stage if stage <= 8 else stage + 1 for stage in range(1, STAGES + 1)]
+STAGE_OF = {element: index for index, element in enumerate(STAGE_ELEMENTS)}
+WHOLE, CORE = "whole", "core"
+PREFIX = {WHOLE: "xdut.xcore.", CORE: "xcore."}
+START_NODE = {WHOLE: "xdut.start", CORE: "start"}
 COUNTER_NODES = [f"xdut.q{bit}" for bit in range(9)]
 MONITOR_NODES = [f"count{bit}" for bit in range(9)] + ["random_valid", "clk", "xdut.start", "xdut.cnt_rst_n"]
+RING_NODES = [f"{PREFIX[WHOLE]}n{element}" for element in range(RING)]
 SAVES = RING_NODES + COUNTER_NODES + MONITOR_NODES
 
 ADDRESS_CONTROL, ADDRESS_CFG_IN = 0, 1
@@ -63,6 +74,10 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abo
 
 class BenchError(Exception):
     pass
+
+
+def ring_nodes(kind):
+    return [f"{PREFIX[kind]}n{element}" for element in range(RING)]
 
 
 class Setting:
@@ -84,7 +99,313 @@ class Setting:
                 raise BenchError(f"missing file {path}")
         self.revolution_estimate = REVOLUTION_ESTIMATE.get(self.corner, REVOLUTION_DEFAULT)
         self.cpu_seconds = []
-        self.reference_deck = None
+        self.reference_decks = {}
+        self.draw_devices = end_devices(self.netlist.read_text(), "auroraring_core")
+        self.draws = {}
+
+
+# mismatch draws
+
+MOS = re.compile(r"sg13_(lv|hv)_(nmos|pmos)$", re.I)
+
+
+def subcircuits(text):
+    """Instance lines of every subcircuit in a netlist, continuation lines joined, by lower-case name."""
+    lines = re.sub(r"\n\s*\+", " ", text).splitlines()
+    found, body = {}, None
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1:
+            body = found.setdefault(words[1].lower(), [])
+        elif keyword.startswith(".ends"):
+            body = None
+        elif body is not None and keyword.startswith("x"):
+            words = re.split(r"\s\$", line)[0].split()
+            positional = next((index for index, word in enumerate(words) if "=" in word), len(words))
+            body.append(words[:positional])
+    return found
+
+
+def end_devices(text, cell):
+    """ngspice names, below the cell's instance, of the first and last MOS device that the cell expands to."""
+    cells = subcircuits(text)
+
+    def devices(name, path):
+        for words in cells.get(name, []):
+            model = words[-1].lower()
+            if MOS.match(model):
+                yield f"{path}{words[0].lower()}.n{model}"
+            elif model in cells:
+                yield from devices(model, f"{path}{words[0].lower()}.")
+
+    if cell not in cells:
+        raise BenchError(f"the netlist defines no {cell}")
+    found = list(devices(cell, ""))
+    if not found:
+        raise BenchError(f"{cell} holds no MOS device")
+    return [found[0], found[-1]]
+
+
+def show_lines(setting, kind):
+    shows = "".join(f"show n.{PREFIX[kind]}{device} : delvto factuo w l\n" for device in setting.draw_devices)
+    return f"echo draws begin\n{shows}echo draws end"
+
+
+def draws(log):
+    """The mismatch parameters that a run's log shows for the core's first and last device."""
+    match = re.search(r"^draws begin$(.*?)^draws end$", log, re.M | re.S)
+    values = re.findall(r"^\s*(delvto|factuo|w|l)\s+(\S+)\s*$", match[1], re.M) if match else []
+    if len(values) != 8:
+        raise BenchError(f"a run's log shows {len(values)} mismatch parameters of the core's end devices, not 8")
+    return tuple(values)
+
+
+# element delays
+
+def stage_choices(config):
+    return [(config >> (2 * (stage - 1))) & 3 for stage in range(1, STAGES + 1)]
+
+
+def choices_of(configs):
+    """Stage choices of many configurations at once, one row each."""
+    configs = np.asarray(configs, dtype=np.uint64).reshape(-1, 1)
+    return ((configs >> (2 * np.arange(STAGES, dtype=np.uint64))) & np.uint64(3)).astype(int)
+
+
+def config_of(choices):
+    if len(choices) != STAGES or any(choice not in range(4) for choice in choices):
+        raise BenchError(f"a configuration takes 16 stage choices of 0 to 3, not {list(choices)}")
+    return sum(int(choice) << (2 * index) for index, choice in enumerate(choices))
+
+
+def element_inverters(choices):
+    """The own stage's and the previous stage's inverter of every element, for rows of 16 stage choices.
+
+    A NAND has no inverter of its own, and the element after a NAND has no previous stage. Both take
+    index 0 there."""
+    choices = np.asarray(choices, dtype=int)
+    if choices.shape[-1:] != (STAGES,):
+        raise BenchError(f"stage choices come in rows of {STAGES}, not {choices.shape}")
+    own = np.zeros(choices.shape[:-1] + (RING,), dtype=int)
+    previous = np.zeros_like(own)
+    for element in range(RING):
+        before = (element - 1) % RING
+        if element in STAGE_OF:
+            own[..., element] = choices[..., STAGE_OF[element]]
+        if before in STAGE_OF:
+            previous[..., element] = choices[..., STAGE_OF[before]]
+    return own, previous
+
+
+def characterisation_configs():
+    """Every stage on inverter j, then stage k on inverter (j + k) mod 4, for j = 0 to 3.
+
+    Over the eight races each element with a stage of its own and a stage before it sees the pairs
+    (j, j) and (j + 1, j) of own and previous inverter, which join all of d and p in one cycle."""
+    uniform = [config_of([choice] * STAGES) for choice in range(4)]
+    rotated = [config_of([(choice + stage) % 4 for stage in range(1, STAGES + 1)]) for choice in range(4)]
+    return uniform + rotated
+
+
+class ElementDelays:
+    """Fall and rise delay of every element as d[i, a] + p[i, c], with a the inverter of the element's own
+    stage and c that of the stage before it.
+
+    Only the sums are measured, so p of every element is set to average zero over c. A NAND's d is the
+    same for every a, and the p of the element after a NAND is zero."""
+
+    def __init__(self, d_fall, p_fall, d_rise, p_rise, residual=0.0):
+        self.d_fall, self.p_fall = np.asarray(d_fall, float), np.asarray(p_fall, float)
+        self.d_rise, self.p_rise = np.asarray(d_rise, float), np.asarray(p_rise, float)
+        for table in (self.d_fall, self.p_fall, self.d_rise, self.p_rise):
+            if table.shape != (RING, 4):
+                raise BenchError(f"element delays are tables of {RING} by 4, not {table.shape}")
+        self.residual = residual
+
+    def delays(self, choices):
+        """Fall and rise of every element, for one row of stage choices or many."""
+        own, previous = element_inverters(choices)
+        element = np.arange(RING)
+        fall = self.d_fall[element, own] + self.p_fall[element, previous]
+        rise = self.d_rise[element, own] + self.p_rise[element, previous]
+        return fall, rise
+
+
+def fit_edge(own, previous, measured):
+    """d and p of one edge kind from measured delays, one row a race, and the rms residual of the fit."""
+    races = len(measured)
+    d, p, residuals = np.zeros((RING, 4)), np.zeros((RING, 4)), []
+    for element in range(RING):
+        own_count = 4 if element in STAGE_OF else 1
+        previous_count = 4 if (element - 1) % RING in STAGE_OF else 1
+        matrix = np.zeros((races, own_count + previous_count))
+        for race in range(races):
+            matrix[race, own[race, element] if own_count > 1 else 0] = 1
+            matrix[race, own_count + (previous[race, element] if previous_count > 1 else 0)] = 1
+        if np.linalg.matrix_rank(matrix) != own_count + previous_count - 1:
+            raise MeasureError(f"the races leave sums of element {element} undetermined")
+        gauge = np.zeros(own_count + previous_count)
+        gauge[own_count:] = 1
+        solution = np.linalg.lstsq(np.vstack([matrix, gauge]), np.append(measured[:, element], 0), rcond=None)[0]
+        d[element] = solution[:own_count]
+        p[element] = solution[own_count:]
+        residuals.append(measured[:, element] - matrix @ solution)
+    return d, p, np.concatenate(residuals)
+
+
+def fit_element_delays(configs, fall, rise):
+    """The d_i(a) + p_i(c) form of every element's fall and rise from races of the given configurations.
+
+    fall and rise hold one row of measured element delays a race. Fails unless the races determine every
+    sum d_i(a) + p_i(c)."""
+    fall, rise = np.asarray(fall, float), np.asarray(rise, float)
+    if fall.shape != (len(configs), RING) or rise.shape != fall.shape:
+        raise MeasureError(f"{len(configs)} races need {len(configs)} rows of {RING} fall and rise delays, "
+                           f"not {fall.shape} and {rise.shape}")
+    if not (np.all(np.isfinite(fall)) and np.all(np.isfinite(rise))) or np.any(fall <= 0) or np.any(rise <= 0):
+        raise MeasureError("an element delay is not a positive number")
+    own, previous = element_inverters(choices_of(configs))
+    d_fall, p_fall, fall_residual = fit_edge(own, previous, fall)
+    d_rise, p_rise, rise_residual = fit_edge(own, previous, rise)
+    residual = float(np.sqrt(np.mean(np.concatenate([fall_residual, rise_residual]) ** 2)))
+    return ElementDelays(d_fall, p_fall, d_rise, p_rise, residual)
+
+
+def element_sigma(fall, rise):
+    """sigma(t_f - t_r) of the stage inverters, pooled within each stage over its four inverters.
+
+    fall and rise hold the races with every stage on inverter 0 to 3. Pooling within a stage leaves out
+    what the stage's place in the ring adds to every inverter alike (the tap, the dummy and the NAND
+    loads)."""
+    difference = (np.asarray(fall) - np.asarray(rise))[:, STAGE_ELEMENTS]
+    return float(np.sqrt(np.mean(np.var(difference, axis=0, ddof=1))))
+
+
+def predict_delays(fall, rise, collapse_gap):
+    """Delta and the predicted ring cycles to collapse, counted at the tap after element 4, for element
+    delays in the last axis."""
+    even = np.arange(RING) % 2 == 0
+    delay_a = np.where(even, fall, rise)
+    delay_b = np.where(even, rise, fall)
+    delta = np.sum(delay_a, axis=-1) - np.sum(delay_b, axis=-1)
+    tap_a = np.sum(delay_a[..., :5], axis=-1)
+    tap_b = np.sum(delay_b[..., 9:], axis=-1) + np.sum(delay_b[..., :5], axis=-1)
+    low = tap_b - tap_a
+    high = np.sum(delay_a, axis=-1) - low
+    shrinking = np.where(delta > 0, low, high)
+    with np.errstate(divide="ignore"):
+        cycles = np.where(delta != 0, (shrinking - collapse_gap) / np.abs(delta), np.inf)
+    return delta, cycles
+
+
+def predict(model, choices, collapse_gap):
+    delta, cycles = predict_delays(*model.delays(choices), collapse_gap)
+    return float(delta), float(cycles)
+
+
+def candidates(setting, model, collapse_gap):
+    """Random configurations with their predicted Delta and cycles, a fixed draw for each mismatch sample."""
+    generator = np.random.default_rng(1000 + setting.seed)
+    configs = generator.integers(0, 2**32, CANDIDATES, dtype=np.uint64)
+    delta, cycles = predict_delays(*model.delays(choices_of(configs)), collapse_gap)
+    return [(float(n), int(config), float(d)) for n, config, d in zip(cycles, configs, delta) if np.isfinite(n)]
+
+
+def aim(found, sign, target, exclude=()):
+    """The configuration of one sign of Delta whose predicted cycles lie nearest the target."""
+    pool = [item for item in found if np.sign(item[2]) == sign and item[1] not in exclude]
+    if not pool:
+        raise BenchError(f"no configuration with Delta of sign {sign:+d} among the candidates")
+    return min(pool, key=lambda item: abs(item[0] - target))
+
+
+def first_picks(setting, model, collapse_gap):
+    """PICKS_PER_SIGN configurations of each sign of Delta predicted nearest AIM cycles."""
+    found = candidates(setting, model, collapse_gap)
+    picks = []
+    for sign in (+1, -1):
+        for _ in range(PICKS_PER_SIGN):
+            picks.append(aim(found, sign, AIM, exclude={config for _, config, _ in picks}))
+    return picks
+
+
+def neighbours(config):
+    """Configurations that differ from config in one or two stages."""
+    for first in range(STAGES):
+        for first_choice in range(4):
+            if first_choice == (config >> 2 * first) & 3:
+                continue
+            changed = config & ~(3 << 2 * first) | first_choice << 2 * first
+            yield changed
+            for second in range(first + 1, STAGES):
+                for second_choice in range(4):
+                    if second_choice != (config >> 2 * second) & 3:
+                        yield changed & ~(3 << 2 * second) | second_choice << 2 * second
+
+
+def re_aim(model, config, measured_delta, measured_cycles, collapse_gap, count=PICKS_PER_SIGN):
+    """Configurations near a checked one, aimed at AIM cycles from the checked race's own Delta.
+
+    The change of Delta from one or two changed stages is predicted from the element delays, and added to
+    the checked race's Delta. The cycles scale as 1/|Delta| from the check, and the sign of Delta stays.
+    Returns the count best, nearest the aim first and fewer changed stages before more."""
+    base, _ = predict(model, stage_choices(config), collapse_gap)
+    others = list(neighbours(config))
+    deltas, _ = predict_delays(*model.delays(choices_of(others)), collapse_gap)
+    ranked = []
+    for candidate, delta in zip(others, deltas):
+        expected = measured_delta + float(delta) - base
+        if np.sign(expected) != np.sign(measured_delta):
+            continue
+        cycles = measured_cycles * abs(measured_delta) / abs(expected)
+        ranked.append(((abs(cycles - AIM), bin(config ^ candidate).count("1")), (cycles, candidate, expected)))
+    if not ranked:
+        raise BenchError(f"no configuration near 0x{config:08x} keeps the sign of its Delta")
+    ranked.sort(key=lambda item: item[0])
+    return [item[1] for item in ranked[:count]]
+
+
+def distance(cycles):
+    """How far a checked race lands from the aim, on a scale where half and twice the aim are alike."""
+    return abs(np.log(max(cycles, 1e-3) / AIM))
+
+
+def best_checked(checked, sign):
+    """The checked configuration of one measured sign of Delta to race.
+
+    One whose check lands within the re-aim window, nearest the aim; else the shortest above the window's
+    low end, because the rows allow more room above than below; else the longest."""
+    pool = [item for item in checked if np.sign(item["delta"]) == sign and np.isfinite(item["cycles"])]
+    if not pool:
+        raise BenchError(f"no checked configuration has a measured Delta of sign {sign:+d}")
+    inside = [item for item in pool if RE_AIM[0] <= item["cycles"] <= RE_AIM[1]]
+    if inside:
+        return min(inside, key=lambda item: distance(item["cycles"]))
+    above = [item for item in pool if item["cycles"] >= RE_AIM[0]]
+    if above:
+        return min(above, key=lambda item: item["cycles"])
+    return max(pool, key=lambda item: item["cycles"])
+
+
+def prediction_rms(checked):
+    """rms of predicted minus measured Delta over the checked races."""
+    if not checked:
+        raise MeasureError("no checked race to compare the prediction with")
+    errors = np.array([item["predicted"] - item["delta"] for item in checked])
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("a checked race has no finite Delta")
+    return float(np.sqrt(np.mean(errors ** 2)))
+
+
+def die_difference(first, second):
+    """Largest difference between two sets of (fall, rise) element delays."""
+    first, second = np.asarray(first, float), np.asarray(second, float)
+    if first.shape != (2, RING) or second.shape != first.shape:
+        raise MeasureError(f"element delays come as fall and rise of {RING} elements, not {first.shape} and {second.shape}")
+    return float(np.max(np.abs(first - second)))
 
 
 # decks
@@ -125,24 +446,81 @@ def register_stimulus(writes):
     return "\n".join(f"{time:.4e} {value}" for time, value in rows) + "\n"
 
 
-def race_writes(configs, race_edges):
-    """Register writes for races one after another: CFG_IN, then ENABLE, then ENABLE low after race_edges.
-
-    START rises two edges after ENABLE is written, and CFG_IN is written while ENABLE is low, so the
-    controller loads each configuration while START is low. Returns the writes and the edge on which START
-    falls after the last race."""
-    writes, edge = [], 0
-    for config in configs:
-        writes.append((edge, ADDRESS_CFG_IN, config))
-        writes.append((edge + 1, ADDRESS_CONTROL, ENABLE | MANUAL))
-        edge += 2 + race_edges
-        writes.append((edge, ADDRESS_CONTROL, MANUAL))
-        edge += 1
-    return writes, edge
-
-
 def single_race_writes(config):
     return [(0, ADDRESS_CFG_IN, config), (1, ADDRESS_CONTROL, ENABLE | MANUAL)]
+
+
+def core_stimulus(configs, race_time, idle_time):
+    """PWL sources of START and CFG for races one after another on the core deck, and the stop time.
+
+    START rises CORE_FIRST_START after the operating point, and between races it stays low for idle_time.
+    Each configuration after the first is set halfway through the idle time."""
+    if not configs or race_time <= 0 or idle_time <= 2 * CFG_EDGE:
+        raise BenchError("core races need a configuration, a race time and an idle time")
+    start_points = [(0.0, "0")]
+    changes = []
+    now = CORE_FIRST_START
+    for index, config in enumerate(configs):
+        if index:
+            changes.append((now - idle_time / 2, config))
+        start_points += [(now, "0"), (now + START_EDGE, "{vdd}"), (now + race_time, "{vdd}"),
+                         (now + race_time + START_EDGE, "0")]
+        now += race_time + idle_time
+    stop = now - idle_time + START_EDGE + 0.2e-9
+
+    def pwl(points):
+        return "pwl(" + " ".join(f"{time:.5e} {value}" for time, value in points) + ")"
+
+    lines = [f"vstart start 0 {pwl(start_points)}"]
+    for bit in range(32):
+        level = configs[0] >> bit & 1
+        points = [(0.0, "{vdd}" if level else "0")]
+        for time, config in changes:
+            new = config >> bit & 1
+            if new != level:
+                points += [(time, "{vdd}" if level else "0"), (time + CFG_EDGE, "{vdd}" if new else "0")]
+                level = new
+        points.append((stop, "{vdd}" if level else "0"))
+        lines.append(f"vcfg{bit} cfg{bit} 0 {pwl(points)}")
+    return "\n".join(lines), stop
+
+
+def core_deck(setting, stimulus, stop):
+    """The deck of every core run of a sample: the core first, then its tap load, then the stimulus.
+
+    The tap load is the counter's clock input as the dummy in the core sees it, and the tap wire."""
+    cfg = " ".join(f"cfg{bit}" for bit in range(32))
+    saves = " ".join(f"v({node})" for node in ring_nodes(CORE) + ["start"])
+    return f"""* sample bench, core, {setting.corner}
+.include {setting.header}
+.include {setting.netlist}
+
+xcore start {cfg} tap vdd 0 auroraring_core
+
+* tap load
+xload_p1 load1 tap vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xload_n1 load1 tap 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xload_p2 load2 tap vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xload_n2 load2 tap 0 0 sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xwire_tap tap 0 cparasitic c=2f
+
+vdd vdd 0 {{vdd}}
+
+* stimulus
+{stimulus}
+
+.control
+set num_threads=1
+set xtrtol={XTRTOL}
+set wr_singlescale
+set wr_vecnames
+{show_lines(setting, CORE)}
+save {saves}
+tran 10p {stop:.4e} 0 {MAX_STEP * 1e12:.0f}p
+wrdata race.txt {saves}
+.endc
+.end
+"""
 
 
 # set by the first RANDOM_VALID pulse, so a final run ends as START rises again after its sample
@@ -154,7 +532,7 @@ rpublished published 0 1g
 
 
 def whole_deck(setting, stop):
-    """The one deck text of every whole-circuit run of a sample. Only the stop time differs between runs."""
+    """The deck of every whole-circuit run of a sample. Only the stop time differs between runs."""
     register_nodes = " ".join(["reg_we", "reg_addr0", "reg_addr1"] + [f"reg_wdata{bit}" for bit in range(32)])
     ports = " ".join(["clk", "rst_n", register_nodes] + [f"count{bit}" for bit in range(9)] + ["random_valid", "alert", "vdd", "0"])
     half = CLK_PERIOD / 2
@@ -163,6 +541,10 @@ def whole_deck(setting, stop):
 .include {setting.netlist}
 .include {setting.kit_cells}
 .include {setting.folder / "top.spice"}
+
+* The circuit is the first instance and its top level places the core first, so the kit draws the
+* core's mismatch as in the core deck.
+xdut {ports} auroraring
 
 * supplies and drivers
 vdd vdd 0 {{vdd}}
@@ -175,14 +557,13 @@ xreset rst_n reset_source drive 0 sg13g2_buf_1
 * register writes
 aregisters [{register_nodes}] registers
 .model registers d_source(input_file="race.registers")
-
-xdut {ports} auroraring
 {RESTART_FLAG}
 .control
 set num_threads=1
 set xtrtol={XTRTOL}
 set wr_singlescale
 set wr_vecnames
+{show_lines(setting, WHOLE)}
 save {" ".join(f"v({node})" for node in SAVES + ["published"])}
 stop when v(published) > 0.5 when v(xdut.start) > {0.9 * setting.vdd:.3f}
 tran 10p {stop:.4e} 0 {MAX_STEP * 1e12:.0f}p
@@ -192,36 +573,67 @@ wrdata race.txt {" ".join(f"v({node})" for node in SAVES)}
 """
 
 
-def masked(deck):
-    """A deck's text with its stop time masked, which must be the same for every run of a sample."""
+STIMULUS_LINE = re.compile(r"(?m)^(vstart start|vcfg\d+ cfg\d+) 0 pwl\([^()\n]*\)$")
+
+
+def masked(deck, kind):
+    """A deck's text with its stop time masked, and on the core deck its stimulus, which must be the same
+    for every run of that kind in a sample."""
     text, found = re.subn(r"(?m)^tran 10p \S+ ", "tran 10p STOP ", deck)
     if found != 1:
         raise BenchError(f"a deck holds {found} transient lines, not one")
+    if kind == CORE:
+        text, found = STIMULUS_LINE.subn(r"\1 0 STIMULUS", text)
+        if found != 33:
+            raise BenchError(f"a core deck holds {found} stimulus sources, not 33")
     return text
 
 
-def same_draws(reference, deck, name):
-    """Fails unless a run's deck is the sample's reference deck but for the stop time."""
-    if masked(deck) != masked(reference):
-        raise BenchError(f"the deck of run {name} differs from the sample's first deck beyond the stop time, "
-                         f"so its mismatch draws may differ")
+def same_draws(reference, deck, name, kind):
+    """Fails unless a run's deck is the sample's first deck of its kind but for stop time and stimulus."""
+    if masked(deck, kind) != masked(reference, kind):
+        raise BenchError(f"the deck of run {name} differs from the sample's first {kind} deck beyond the stop time "
+                         f"and stimulus, so its mismatch draws may differ")
 
 
-def simulate(setting, name, stop, writes):
-    """One whole-circuit run in its own folder, with the sample's one deck text."""
+def write_run(setting, name, kind, deck):
     folder = setting.folder / name
     folder.mkdir(exist_ok=True)
-    deck = whole_deck(setting, stop)
-    if setting.reference_deck is None:
-        setting.reference_deck = deck
-    same_draws(setting.reference_deck, deck, name)
+    setting.reference_decks.setdefault(kind, deck)
+    same_draws(setting.reference_decks[kind], deck, name, kind)
     (folder / "race.sp").write_text(deck)
+    return folder
+
+
+def simulate_whole(setting, name, stop, writes):
+    """One whole-circuit run in its own folder, with the sample's one deck text."""
+    folder = write_run(setting, name, WHOLE, whole_deck(setting, stop))
     (folder / "race.registers").write_text(register_stimulus(writes))
     link = folder / "cosim.vvp"
     if link.is_symlink() or link.exists():
         link.unlink()
     link.symlink_to(setting.cosim)
-    return run_ngspice(setting, name, folder, "race")
+    table = run_ngspice(setting, name, folder, "race")
+    record_draws(setting, name, WHOLE, folder / "race.log")
+    return table
+
+
+def simulate_core(setting, name, configs, race_time, idle_time):
+    stimulus, stop = core_stimulus(configs, race_time, idle_time)
+    folder = write_run(setting, name, CORE, core_deck(setting, stimulus, stop))
+    table = run_ngspice(setting, name, folder, "race")
+    record_draws(setting, name, CORE, folder / "race.log")
+    return table
+
+
+def record_draws(setting, name, kind, log):
+    """Fails unless the core's end devices drew alike in this run and in every earlier run of either kind."""
+    found = draws(log.read_text(errors="replace"))
+    for other, seen in setting.draws.items():
+        if seen != found:
+            raise BenchError(f"the core's end devices drew {found} in run {name} and {seen} in the {other} runs, "
+                             f"so the core deck and the whole circuit do not share their mismatch")
+    setting.draws.setdefault(kind, found)
 
 
 def run_ngspice(setting, name, folder, stem):
@@ -241,8 +653,9 @@ def run_ngspice(setting, name, folder, stem):
 
 
 def in_parallel(*calls):
-    """Runs each (function, arguments) in its own thread; every ngspice run stays single-threaded."""
-    with ThreadPoolExecutor(max_workers=len(calls)) as pool:
+    """Runs each (function, arguments) in its own thread, at most PARALLEL_RUNS at once; every ngspice run
+    stays single-threaded."""
+    with ThreadPoolExecutor(max_workers=min(len(calls), PARALLEL_RUNS)) as pool:
         futures = [pool.submit(function, *arguments) for function, arguments in calls]
         return [future.result() for future in futures]
 
@@ -349,8 +762,8 @@ def settle_time(setting):
 
 # measurements
 
-def start_edges(table, vdd):
-    time, start = table["time"], column(table, "xdut.start")
+def start_edges(table, vdd, node=START_NODE[WHOLE]):
+    time, start = table["time"], column(table, node)
     rises = waveform.crossings(time, start, vdd / 2, +1)
     falls = waveform.crossings(time, start, vdd / 2, -1)
     if not len(rises):
@@ -358,9 +771,9 @@ def start_edges(table, vdd):
     return rises, falls
 
 
-def race_spans(table, vdd, races):
+def race_spans(table, vdd, races, node=START_NODE[WHOLE]):
     """(START rise, START fall) of each race of a run, in order."""
-    rises, falls = start_edges(table, vdd)
+    rises, falls = start_edges(table, vdd, node)
     spans = []
     for rise in rises:
         later = falls[falls > rise]
@@ -399,63 +812,6 @@ def count_error(races):
     return max(abs(race["count"] - race["cycles"]) for race in races)
 
 
-def element_sigma(fall, rise):
-    """sigma(t_f - t_r) of the stage inverters, pooled within each stage over its four inverters.
-
-    Pooling within a stage leaves out what the stage's place in the ring adds to every inverter alike
-    (the tap, the dummy and the NAND loads)."""
-    difference = (fall - rise)[:, STAGE_ELEMENTS]
-    return float(np.sqrt(np.mean(np.var(difference, axis=0, ddof=1))))
-
-
-def stage_choices(config):
-    return [(config >> (2 * (stage - 1))) & 3 for stage in range(1, 17)]
-
-
-def config_delays(fall, rise, choices):
-    """Fall and rise of each element for one configuration. The NANDs take their mean over the four runs."""
-    element_fall, element_rise = fall.mean(axis=0), rise.mean(axis=0)
-    for element, choice in zip(STAGE_ELEMENTS, choices):
-        element_fall[element], element_rise[element] = fall[choice, element], rise[choice, element]
-    return element_fall, element_rise
-
-
-def predict(fall, rise, choices, collapse_gap):
-    """Delta and the predicted ring cycles to collapse, counted at the tap after element 4."""
-    element_fall, element_rise = config_delays(fall, rise, choices)
-    even = np.arange(RING) % 2 == 0
-    delay_a = np.where(even, element_fall, element_rise)
-    delay_b = np.where(even, element_rise, element_fall)
-    delta = float(np.sum(delay_a) - np.sum(delay_b))
-    tap_a = np.sum(delay_a[:5])
-    tap_b = np.sum(delay_b[9:]) + np.sum(delay_b[:5])
-    low = tap_b - tap_a
-    high = np.sum(delay_a) - low
-    shrinking = low if delta > 0 else high
-    cycles = (shrinking - collapse_gap) / abs(delta) if delta else np.inf
-    return delta, cycles
-
-
-def candidates(setting, fall, rise, collapse_gap):
-    """Random configurations with their predicted Delta and cycles, a fixed draw for each mismatch sample."""
-    generator = np.random.default_rng(1000 + setting.seed)
-    configs = generator.integers(0, 2**32, CANDIDATES, dtype=np.uint64)
-    found = []
-    for config in map(int, configs):
-        delta, cycles = predict(fall, rise, stage_choices(config), collapse_gap)
-        if np.isfinite(cycles):
-            found.append((cycles, config, delta))
-    return found
-
-
-def aim(found, sign, target, exclude=()):
-    """The configuration of one sign of Delta whose predicted cycles lie nearest the target."""
-    pool = [item for item in found if np.sign(item[2]) == sign and item[1] not in exclude]
-    if not pool:
-        raise BenchError(f"no configuration with Delta of sign {sign:+d} among the candidates")
-    return min(pool, key=lambda item: abs(item[0] - target))
-
-
 def measure_check(time, tap, vdd, start, stop, collapse_gap):
     """Delta and predicted cycles of a race from its first revolutions at the tap.
 
@@ -476,53 +832,100 @@ def measure_check(time, tap, vdd, start, stop, collapse_gap):
     return delta, len(shrinking) + max(shrinking[-1] - collapse_gap, 0) / abs(delta)
 
 
-def race_length(needed):
-    """CLK periods of START high for a race that must run for a time, with 0.6 ns for the launch and bridges."""
-    return int(np.ceil((needed + 0.6e-9) / CLK_PERIOD))
+def revolution_delays(time, nodes, vdd, start, revolutions):
+    """Fall and rise of every element, averaged over revolutions 2 to revolutions of both edges.
 
-
-def characterise(setting):
-    """Fall and rise delays of every element with every stage on inverter k, k = 0 to 3, in one run."""
-    race_edges = race_length(CHARACTERISE_REVOLUTIONS * setting.revolution_estimate)
-    configs = [int(f"{choice:02b}" * 16, 2) for choice in range(4)]
-    writes, last = race_writes(configs, race_edges)
-    table = simulate(setting, "characterise", clock_edge(last) + 1e-9, writes)
-    spans = race_spans(table, setting.vdd, 4)
-    nodes = [column(table, node) for node in RING_NODES]
-    fall, rise = np.zeros((4, RING)), np.zeros((4, RING))
-    for choice, (start, stop) in enumerate(spans):
-        window = table["time"] <= stop
-        try:
-            fall[choice], rise[choice] = waveform.element_delays(table["time"][window], [node[window] for node in nodes],
-                                                                 setting.vdd, start, revolutions=CHARACTERISE_REVOLUTIONS)
-        except MeasureError as error:
-            raise BenchError(f"element delays on inverter {choice}: {error}") from None
+    The first revolution of each edge starts at a NAND driven by START, so its own element's delay there is
+    the launch and not a ring delay. One revolution's delays scatter by about a picosecond with the time
+    points of the run, so more than one is averaged."""
+    if revolutions < 2:
+        raise MeasureError("element delays need two revolutions")
+    a, b = waveform.edge_times(time, nodes, vdd, start, revolutions)
+    fall, rise = np.zeros(RING), np.zeros(RING)
+    for times, first in ((a, 0), (b, 9)):
+        order = [(first + step) % RING for step in range(RING)]
+        for position, element in enumerate(order):
+            before = order[position - 1]
+            shift = 0 if position > 0 else 1
+            delay = np.mean(times[1:, element] - times[1 - shift:revolutions - shift, before])
+            falls_here = (element % 2 == 0) == (first == 0)
+            (fall if falls_here else rise)[element] = delay
+    if np.any(fall <= 0) or np.any(rise <= 0):
+        raise MeasureError("an element delay came out zero or negative, so the edges were not followed")
     return fall, rise
 
 
-def check(setting, name, picks, collapse_gap):
-    """Each picked configuration raced for a few revolutions in one run, giving its measured Delta and cycles."""
-    # the last high phase used ends about 0.3 of a revolution after the last whole revolution
-    race_edges = race_length((CHECK_REVOLUTIONS + 0.3) * setting.revolution_estimate)
-    writes, last = race_writes([config for _, config, _ in picks], race_edges)
-    table = simulate(setting, name, clock_edge(last) + 1e-9, writes)
-    spans = race_spans(table, setting.vdd, len(picks))
-    tap = column(table, RING_NODES[4])
-    measured = []
-    for (start, stop), (predicted, config, delta) in zip(spans, picks):
-        try:
-            measured.append(measure_check(table["time"], tap, setting.vdd, start, stop, collapse_gap))
-        except MeasureError as error:
-            raise BenchError(f"{name} of 0x{config:08x}: {error}") from None
-    return measured
+def race_delays(table, kind, vdd, start, stop, name):
+    """Fall and rise of every element in a race, from its revolutions 2 to CHARACTERISE_REVOLUTIONS."""
+    window = table["time"] <= stop
+    nodes = [column(table, node)[window] for node in ring_nodes(kind)]
+    try:
+        return revolution_delays(table["time"][window], nodes, vdd, start, CHARACTERISE_REVOLUTIONS)
+    except MeasureError as error:
+        raise BenchError(f"element delays of {name}: {error}") from None
+
+
+def core_race(setting, name, config, revolutions, revolution):
+    """One race on the core deck, the first after the operating point as in a final run. Returns the waveforms
+    and the race's START rise and fall."""
+    table = simulate_core(setting, name, [config], revolutions * revolution, IDLE_REVOLUTIONS * revolution)
+    return table, race_spans(table, setting.vdd, 1, START_NODE[CORE])[0]
+
+
+def characterise_race(setting, name, config):
+    # both edges end their last revolution about the launch delay after it
+    table, (start, stop) = core_race(setting, name, config, CHARACTERISE_REVOLUTIONS + 0.4, setting.revolution_estimate)
+    return race_delays(table, CORE, setting.vdd, start, stop, name)
+
+
+def characterise(setting, settle_call=None):
+    """Fall and rise delays of every element in the eight characterisation races, one run each on the core
+    deck, beside the settling run. Returns the delays, one row a race, and the settling time."""
+    configs = characterisation_configs()
+    calls = [(characterise_race, (setting, f"characterise{index + 1}", config)) for index, config in enumerate(configs)]
+    results = in_parallel(*([settle_call] if settle_call else []), *calls)
+    settle = results.pop(0) if settle_call else None
+    fall = np.array([race[0] for race in results])
+    rise = np.array([race[1] for race in results])
+    return configs, fall, rise, settle
+
+
+def check_race(setting, name, config, revolution, collapse_gap):
+    # the last high phase used ends about 0.3 of a revolution and the launch after the last whole revolution
+    table, (start, stop) = core_race(setting, name, config, CHECK_REVOLUTIONS + 0.5, revolution)
+    tap = column(table, ring_nodes(CORE)[4])
+    try:
+        delta, cycles = measure_check(table["time"], tap, setting.vdd, start, stop, collapse_gap)
+    except MeasureError as error:
+        raise BenchError(f"{name} of 0x{config:08x}: {error}") from None
+    return delta, cycles, race_delays(table, CORE, setting.vdd, start, stop, name)
+
+
+def checked_races(setting, name, picks, model, revolution, collapse_gap):
+    """Each picked configuration raced for a few revolutions on the core deck, with its measured Delta and
+    cycles and the Delta that the element delays predict."""
+    runs = in_parallel(*[(check_race, (setting, f"{name}{index + 1}", config, revolution, collapse_gap))
+                         for index, (_, config, _) in enumerate(picks)])
+    checked = []
+    for (expected, config, _), (delta, cycles, delays) in zip(picks, runs):
+        predicted, _ = predict(model, stage_choices(config), collapse_gap)
+        print(f"# {name} 0x{config:08x}: Delta {predicted * 1e12:+.2f} ps predicted, {delta * 1e12:+.2f} ps measured, "
+              f"{expected:.1f} cycles predicted, {cycles:.1f} from the check", flush=True)
+        checked.append({"config": config, "delta": delta, "cycles": cycles, "predicted": predicted, "delays": delays})
+    return checked
 
 
 def final_run(setting, name, config, revolution):
-    """One race to its published sample. The run ends as START rises again, and the stop time is a fallback
-    a few revolutions past the longest race the rows allow."""
+    """One race to its published sample on the whole circuit, with its Delta and element delays beside the
+    rows' figures. The run ends as START rises again, and the stop time is a fallback a few revolutions past
+    the longest race the rows allow."""
     stop = clock_edge(4) + (WINDOW[1] + 5) * revolution + 8 * CLK_PERIOD
-    table = simulate(setting, name, stop, single_race_writes(config))
-    return measure_final(setting, name, table, config)
+    table = simulate_whole(setting, name, stop, single_race_writes(config))
+    result = measure_final(setting, name, table, config)
+    start, stop = race_spans(table, setting.vdd, 1)[0]
+    result["delta"], _ = measure_check(table["time"], column(table, RING_NODES[4]), setting.vdd, start, stop, 0.0)
+    result["delays"] = race_delays(table, WHOLE, setting.vdd, start, stop, name)
+    return result
 
 
 def measure_final(setting, name, table, config):
@@ -578,98 +981,33 @@ def prepare(setting):
     (setting.folder / "top.spice").write_text(flattened(setting.root / "cells/auroraring.spice") + "\n")
 
 
-def first_picks(setting, fall, rise, collapse_gap):
-    """PICKS_PER_SIGN configurations of each sign of Delta predicted nearest AIM cycles."""
-    found = candidates(setting, fall, rise, collapse_gap)
-    picks = []
-    for sign in (+1, -1):
-        for _ in range(PICKS_PER_SIGN):
-            picks.append(aim(found, sign, AIM, exclude={config for _, config, _ in picks}))
-    return picks
-
-
-def distance(cycles):
-    """How far a checked race lands from the aim, on a scale where half and twice the aim are alike."""
-    return abs(np.log(max(cycles, 1e-3) / AIM))
-
-
-def best_checked(checked, sign):
-    """The checked configuration of one measured sign of Delta to race.
-
-    One whose check lands within the re-aim window, nearest the aim; else the shortest above the window's
-    low end, because the rows allow more room above than below; else the longest."""
-    pool = [item for item in checked if np.sign(item["delta"]) == sign and np.isfinite(item["cycles"])]
-    if not pool:
-        raise BenchError(f"no checked configuration has a measured Delta of sign {sign:+d}")
-    inside = [item for item in pool if RE_AIM[0] <= item["cycles"] <= RE_AIM[1]]
-    if inside:
-        return min(inside, key=lambda item: distance(item["cycles"]))
-    above = [item for item in pool if item["cycles"] >= RE_AIM[0]]
-    if above:
-        return min(above, key=lambda item: item["cycles"])
-    return max(pool, key=lambda item: item["cycles"])
-
-
-def neighbours(config):
-    """Configurations that differ from config in one or two stages."""
-    for first in range(16):
-        for first_choice in range(4):
-            if first_choice == (config >> 2 * first) & 3:
-                continue
-            changed = config & ~(3 << 2 * first) | first_choice << 2 * first
-            yield changed
-            for second in range(first + 1, 16):
-                for second_choice in range(4):
-                    if second_choice != (config >> 2 * second) & 3:
-                        yield changed & ~(3 << 2 * second) | second_choice << 2 * second
-
-
-def re_aim(fall, rise, config, measured_delta, measured_cycles, collapse_gap, count=PICKS_PER_SIGN):
-    """Configurations near a checked one, aimed at AIM cycles from the checked race's own Delta.
-
-    The change of Delta from one or two changed stages is predicted from the characterisation, and added to
-    the checked race's Delta. The cycles scale as 1/|Delta| from the check, and the sign of Delta stays.
-    Returns the count best, nearest the aim first and fewer changed stages before more."""
-    base, _ = predict(fall, rise, stage_choices(config), collapse_gap)
-    ranked = []
-    for candidate in neighbours(config):
-        delta, _ = predict(fall, rise, stage_choices(candidate), collapse_gap)
-        expected = measured_delta + delta - base
-        if np.sign(expected) != np.sign(measured_delta):
-            continue
-        cycles = measured_cycles * abs(measured_delta) / abs(expected)
-        ranked.append(((abs(cycles - AIM), bin(config ^ candidate).count("1")), (cycles, candidate, expected)))
-    if not ranked:
-        raise BenchError(f"no configuration near 0x{config:08x} keeps the sign of its Delta")
-    ranked.sort(key=lambda item: item[0])
-    return [item[1] for item in ranked[:count]]
-
-
-def checked_races(setting, name, picks, collapse_gap):
-    measured = check(setting, name, picks, collapse_gap)
-    checked = []
-    for (predicted, config, delta), (measured_delta, cycles) in zip(picks, measured):
-        print(f"# {name} 0x{config:08x}: Delta {delta * 1e12:+.2f} ps expected, {measured_delta * 1e12:+.2f} ps measured, "
-              f"{predicted:.1f} cycles expected, {cycles:.1f} from the check", flush=True)
-        checked.append({"config": config, "delta": measured_delta, "cycles": cycles})
-    return checked
+def cpu_by_part(cpu_seconds):
+    """CPU seconds of the runs summed by part of the bench, in the order the parts first ran."""
+    parts = {}
+    for name, seconds in cpu_seconds:
+        part = re.sub(r"\d+$", "", name)
+        part = {"first": "final", "second": "final", "again": "final"}.get(part, part)
+        parts[part] = parts.get(part, 0.0) + seconds
+    return parts
 
 
 def main():
     setting = Setting()
     prepare(setting)
     options = re.findall(r"(?im)^\.options?\s+(.*)$", setting.header.read_text())
-    print(f"# {setting.corner} sample {setting.seed}: every whole-circuit run with set xtrtol={XTRTOL}, "
+    print(f"# {setting.corner} sample {setting.seed}: every run with set xtrtol={XTRTOL}, "
           f"maximum step {MAX_STEP * 1e12:.0f} ps, options {' '.join(options) or 'none'}", flush=True)
-    settle, (fall, rise) = in_parallel((settle_time, (setting,)), (characterise, (setting,)))
-    revolution = float(np.mean(np.sum(fall + rise, axis=1) / 2))
-    collapse_gap = AIM_GAP_ELEMENTS * float(np.mean((fall + rise) / 2))
-    sigma = element_sigma(fall, rise)
-    print(f"# revolution {revolution * 1e9:.3f} ns ({1e-6 / revolution:.1f} MHz) on inverters 0 to 3 alike, "
+    configs, fall, rise, settle = characterise(setting, (settle_time, (setting,)))
+    model = fit_element_delays(configs, fall, rise)
+    revolution = float(np.mean(np.sum(fall[:4] + rise[:4], axis=1) / 2))
+    collapse_gap = AIM_GAP_ELEMENTS * float(np.mean((fall[:4] + rise[:4]) / 2))
+    sigma = element_sigma(fall[:4], rise[:4])
+    print(f"# revolution {revolution * 1e9:.3f} ns ({1e-6 / revolution:.1f} MHz) with every stage on one inverter, "
           f"aiming gap {collapse_gap * 1e12:.0f} ps, settling 255 to 256 {settle * 1e9:.3f} ns, "
-          f"element sigma(t_f - t_r) {sigma * 1e12:.2f} ps", flush=True)
+          f"element sigma(t_f - t_r) {sigma * 1e12:.2f} ps, residual of the own and previous inverter fit "
+          f"{model.residual * 1e12:.2f} ps rms", flush=True)
 
-    checked = checked_races(setting, "check", first_picks(setting, fall, rise, collapse_gap), collapse_gap)
+    checked = checked_races(setting, "check", first_picks(setting, model, collapse_gap), model, revolution, collapse_gap)
     chosen = [best_checked(checked, sign) for sign in (+1, -1)]
 
     # one re-aim where the best check of a sign lands outside the re-aim window; the final race is what
@@ -678,27 +1016,35 @@ def main():
     for item in chosen:
         if not RE_AIM[0] <= item["cycles"] <= RE_AIM[1]:
             tried = {entry["config"] for entry in checked}
-            again += [pick for pick in re_aim(fall, rise, item["config"], item["delta"], item["cycles"], collapse_gap)
+            again += [pick for pick in re_aim(model, item["config"], item["delta"], item["cycles"], collapse_gap)
                       if pick[1] not in tried]
     if again:
-        checked += checked_races(setting, "recheck", again, collapse_gap)
+        checked += checked_races(setting, "recheck", again, model, revolution, collapse_gap)
         chosen = [best_checked(checked, sign) for sign in (+1, -1)]
     for item in chosen:
         print(f"# chosen 0x{item['config']:08x}: {item['cycles']:.1f} cycles from the check", flush=True)
 
     results = in_parallel(*[(final_run, (setting, label, item["config"], revolution))
                             for label, item in zip(("first", "second"), chosen)])
-    for result in results:
+    for result, item in zip(results, chosen):
         print(f"# {result['name']}: configuration 0x{result['config']:08x}, COUNT {result['count']}, "
               f"cycles {result['cycles']}, narrowing {result['narrowing']} phase, ring {result['frequency'] * 1e-6:.1f} MHz, "
               f"overhead {result['direct'] * 1e9:.2f} ns with the CLK edge {result['phase'] * 1e9:.2f} ns after the last edge, "
               f"{result['ripple_captures']} captures inside a ripple")
+        difference = die_difference(item["delays"], result["delays"])
+        print(f"# {result['name']}: Delta {item['predicted'] * 1e12:+.2f} ps predicted, {item['delta'] * 1e12:+.2f} ps "
+              f"on the core deck, {result['delta'] * 1e12:+.2f} ps on the whole circuit; element delays of the two decks "
+              f"{difference * 1e12:.2f} ps apart at most", flush=True)
+    print(f"# same draws: the core's devices {' and '.join(setting.draw_devices)} show "
+          f"{' '.join(f'{name} {value}' for name, value in setting.draws[CORE])} on both decks", flush=True)
     if {result["narrowing"] for result in results} != {"high", "low"}:
         raise BenchError("the two races do not narrow opposite tap phases")
     slowest = min(result["frequency"] for result in results)
     if slowest < RING_FLOOR:
         raise BenchError(f"the ring ran at {slowest * 1e-6:.1f} MHz, below the {RING_FLOOR * 1e-6:.0f} MHz the stop rule needs")
     worst_overhead = max(max(result["direct"], settle + CLK_PERIOD + result["capture_to_start"]) for result in results)
+    parts = cpu_by_part(setting.cpu_seconds)
+    print("# cpu by part " + ", ".join(f"{part} {seconds:.1f} s" for part, seconds in parts.items()))
     print(f"# cpu total {sum(seconds for _, seconds in setting.cpu_seconds):.1f} s")
     print(f"count_error = {count_error(results)}")
     print(f"cycles_min = {min(result['cycles'] for result in results)}")
@@ -707,6 +1053,7 @@ def main():
     print(f"settle_ns = {settle * 1e9:.3f}")
     print(f"ring_min_mhz = {slowest * 1e-6:.1f}")
     print(f"element_sigma_ps = {sigma * 1e12:.3f}")
+    print(f"prediction_rms_ps = {prediction_rms(checked) * 1e12:.3f}")
 
 
 if __name__ == "__main__":

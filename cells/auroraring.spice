@@ -7,6 +7,14 @@
 + reg_wdata24 reg_wdata25 reg_wdata26 reg_wdata27 reg_wdata28 reg_wdata29 reg_wdata30 reg_wdata31
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 random_valid alert vdd vss
 
+* ring, injector, tap and dummy
+* The core is the first instance, so the kit draws its mismatch in the same order as in a deck
+* that holds the core alone.
+xcore start
++ cfg0 cfg1 cfg2 cfg3 cfg4 cfg5 cfg6 cfg7 cfg8 cfg9 cfg10 cfg11 cfg12 cfg13 cfg14 cfg15
++ cfg16 cfg17 cfg18 cfg19 cfg20 cfg21 cfg22 cfg23 cfg24 cfg25 cfg26 cfg27 cfg28 cfg29 cfg30 cfg31
++ tap vdd vss auroraring_core
+
 * controller, co-simulated
 xcontrol clk rst_n reg_we reg_addr0 reg_addr1
 + reg_wdata0 reg_wdata1 reg_wdata2 reg_wdata3 reg_wdata4 reg_wdata5 reg_wdata6 reg_wdata7
@@ -19,12 +27,6 @@ xcontrol clk rst_n reg_we reg_addr0 reg_addr1
 + cfg16 cfg17 cfg18 cfg19 cfg20 cfg21 cfg22 cfg23 cfg24 cfg25 cfg26 cfg27 cfg28 cfg29 cfg30 cfg31
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 random_valid alert vdd vss
 + auroraring_controller
-
-* ring, injector, tap and dummy
-xcore start
-+ cfg0 cfg1 cfg2 cfg3 cfg4 cfg5 cfg6 cfg7 cfg8 cfg9 cfg10 cfg11 cfg12 cfg13 cfg14 cfg15
-+ cfg16 cfg17 cfg18 cfg19 cfg20 cfg21 cfg22 cfg23 cfg24 cfg25 cfg26 cfg27 cfg28 cfg29 cfg30 cfg31
-+ tap vdd vss auroraring_core
 
 * counter and synchronizer
 xcounter tap cnt_rst_n q0 q1 q2 q3 q4 q5 q6 q7 q8 vdd vss auroraring_counter
