@@ -20,8 +20,9 @@ from .waveform import RING, MeasureError
 CLK_PERIOD = 5e-9
 CLK_FIRST_RISE = 2.5e-9
 RESET_RELEASE = 1e-9
-AIM = 40
-RE_AIM = (33, 60)
+AIM = 37
+FINAL_AIM = 35
+RE_AIM = (33, 45)
 WINDOW = (30, 100)
 CANDIDATES = 20000
 SETTLE_PERIOD = 0.4e-9
@@ -347,7 +348,7 @@ def neighbours(config):
 
 
 def re_aim(model, config, measured_delta, measured_cycles, collapse_gap, count=PICKS_PER_SIGN):
-    """Configurations near a checked one, aimed at AIM cycles from the checked race's own Delta.
+    """Configurations near a checked one, aimed at FINAL_AIM cycles from the checked race's own Delta.
 
     The change of Delta from one or two changed stages is predicted from the element delays, and added to
     the checked race's Delta. The cycles scale as 1/|Delta| from the check, and the sign of Delta stays.
@@ -361,7 +362,7 @@ def re_aim(model, config, measured_delta, measured_cycles, collapse_gap, count=P
         if np.sign(expected) != np.sign(measured_delta):
             continue
         cycles = measured_cycles * abs(measured_delta) / abs(expected)
-        ranked.append(((abs(cycles - AIM), bin(config ^ candidate).count("1")), (cycles, candidate, expected)))
+        ranked.append(((abs(cycles - FINAL_AIM), bin(config ^ candidate).count("1")), (cycles, candidate, expected)))
     if not ranked:
         raise BenchError(f"no configuration near 0x{config:08x} keeps the sign of its Delta")
     ranked.sort(key=lambda item: item[0])
@@ -369,8 +370,8 @@ def re_aim(model, config, measured_delta, measured_cycles, collapse_gap, count=P
 
 
 def distance(cycles):
-    """How far a checked race lands from the aim, on a scale where half and twice the aim are alike."""
-    return abs(np.log(max(cycles, 1e-3) / AIM))
+    """How far a checked race lands from the final aim, on a scale where half and twice the aim are alike."""
+    return abs(np.log(max(cycles, 1e-3) / FINAL_AIM))
 
 
 def best_checked(checked, sign):
@@ -388,6 +389,24 @@ def best_checked(checked, sign):
     if above:
         return min(above, key=lambda item: item["cycles"])
     return max(pool, key=lambda item: item["cycles"])
+
+
+def replacement(checked, raced, result, model, collapse_gap):
+    """The configuration to race in place of a final race that landed outside the rows' window, with its
+    expected cycles.
+
+    A checked configuration of the same sign not yet raced is taken when its check, scaled as the final race
+    came out against its own check, lands within the re-aim window. Otherwise a neighbour of the raced
+    configuration is aimed from the final race's own Delta and cycles."""
+    sign = np.sign(raced["delta"])
+    scale = result["cycles"] / raced["cycles"]
+    pool = [item for item in checked if np.sign(item["delta"]) == sign and item["config"] != raced["config"]
+            and np.isfinite(item["cycles"]) and RE_AIM[0] <= item["cycles"] * scale <= RE_AIM[1]]
+    if pool:
+        best = min(pool, key=lambda item: distance(item["cycles"] * scale))
+        return best["config"], best["cycles"] * scale
+    cycles, config, _ = re_aim(model, raced["config"], result["delta"], result["cycles"], collapse_gap, count=1)[0]
+    return config, cycles
 
 
 def prediction_rms(checked):
@@ -986,9 +1005,24 @@ def cpu_by_part(cpu_seconds):
     parts = {}
     for name, seconds in cpu_seconds:
         part = re.sub(r"\d+$", "", name)
-        part = {"first": "final", "second": "final", "again": "final"}.get(part, part)
+        part = "final" if part.startswith(("first", "second")) else part
         parts[part] = parts.get(part, 0.0) + seconds
     return parts
+
+
+def report_final(result, checked):
+    print(f"# {result['name']}: configuration 0x{result['config']:08x}, COUNT {result['count']}, "
+          f"cycles {result['cycles']}, narrowing {result['narrowing']} phase, ring {result['frequency'] * 1e-6:.1f} MHz, "
+          f"overhead {result['direct'] * 1e9:.2f} ns with the CLK edge {result['phase'] * 1e9:.2f} ns after the last edge, "
+          f"{result['ripple_captures']} captures inside a ripple", flush=True)
+    for item in checked:
+        if item["config"] == result["config"]:
+            difference = die_difference(item["delays"], result["delays"])
+            print(f"# {result['name']}: Delta {item['predicted'] * 1e12:+.2f} ps predicted, {item['delta'] * 1e12:+.2f} ps "
+                  f"on the core deck, {result['delta'] * 1e12:+.2f} ps on the whole circuit; element delays of the two "
+                  f"decks {difference * 1e12:.2f} ps apart at most; {item['cycles']:.1f} cycles from the check, "
+                  f"{result['cycles']} raced", flush=True)
+            return
 
 
 def main():
@@ -1024,29 +1058,38 @@ def main():
     for item in chosen:
         print(f"# chosen 0x{item['config']:08x}: {item['cycles']:.1f} cycles from the check", flush=True)
 
-    results = in_parallel(*[(final_run, (setting, label, item["config"], revolution))
-                            for label, item in zip(("first", "second"), chosen)])
-    for result, item in zip(results, chosen):
-        print(f"# {result['name']}: configuration 0x{result['config']:08x}, COUNT {result['count']}, "
-              f"cycles {result['cycles']}, narrowing {result['narrowing']} phase, ring {result['frequency'] * 1e-6:.1f} MHz, "
-              f"overhead {result['direct'] * 1e9:.2f} ns with the CLK edge {result['phase'] * 1e9:.2f} ns after the last edge, "
-              f"{result['ripple_captures']} captures inside a ripple")
-        difference = die_difference(item["delays"], result["delays"])
-        print(f"# {result['name']}: Delta {item['predicted'] * 1e12:+.2f} ps predicted, {item['delta'] * 1e12:+.2f} ps "
-              f"on the core deck, {result['delta'] * 1e12:+.2f} ps on the whole circuit; element delays of the two decks "
-              f"{difference * 1e12:.2f} ps apart at most", flush=True)
+    labels = ("first", "second")
+    results = in_parallel(*[(final_run, (setting, label, item["config"], revolution)) for label, item in zip(labels, chosen)])
+    for result in results:
+        report_final(result, checked)
+
+    # a final race outside the rows' window is raced once more with another configuration of its sign;
+    # its COUNT still counts
+    outside = [index for index, result in enumerate(results) if not WINDOW[0] <= result["cycles"] <= WINDOW[1]]
+    discarded = [results[index] for index in outside]
+    if outside:
+        picks = [replacement(checked, chosen[index], results[index], model, collapse_gap) for index in outside]
+        for index, (config, cycles) in zip(outside, picks):
+            print(f"# {labels[index]} ran {results[index]['cycles']} cycles, outside {WINDOW[0]} to {WINDOW[1]}; "
+                  f"0x{config:08x} is raced again, {cycles:.1f} cycles expected", flush=True)
+        again = in_parallel(*[(final_run, (setting, f"{labels[index]}_again", config, revolution))
+                              for index, (config, _) in zip(outside, picks)])
+        for index, result in zip(outside, again):
+            report_final(result, checked)
+            results[index] = result
     print(f"# same draws: the core's devices {' and '.join(setting.draw_devices)} show "
           f"{' '.join(f'{name} {value}' for name, value in setting.draws[CORE])} on both decks", flush=True)
     if {result["narrowing"] for result in results} != {"high", "low"}:
         raise BenchError("the two races do not narrow opposite tap phases")
-    slowest = min(result["frequency"] for result in results)
+    raced = results + discarded
+    slowest = min(result["frequency"] for result in raced)
     if slowest < RING_FLOOR:
         raise BenchError(f"the ring ran at {slowest * 1e-6:.1f} MHz, below the {RING_FLOOR * 1e-6:.0f} MHz the stop rule needs")
-    worst_overhead = max(max(result["direct"], settle + CLK_PERIOD + result["capture_to_start"]) for result in results)
+    worst_overhead = max(max(result["direct"], settle + CLK_PERIOD + result["capture_to_start"]) for result in raced)
     parts = cpu_by_part(setting.cpu_seconds)
     print("# cpu by part " + ", ".join(f"{part} {seconds:.1f} s" for part, seconds in parts.items()))
     print(f"# cpu total {sum(seconds for _, seconds in setting.cpu_seconds):.1f} s")
-    print(f"count_error = {count_error(results)}")
+    print(f"count_error = {count_error(raced)}")
     print(f"cycles_min = {min(result['cycles'] for result in results)}")
     print(f"cycles_max = {max(result['cycles'] for result in results)}")
     print(f"overhead_ns = {worst_overhead * 1e9:.3f}")

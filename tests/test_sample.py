@@ -527,9 +527,9 @@ def test_read_table_refuses_a_missing_file(tmp_path):
 
 def test_cpu_summed_by_part():
     runs = [("settle", 5.0), ("characterise1", 60.0), ("characterise2", 62.0), ("check1", 80.0), ("check2", 81.0),
-            ("recheck1", 40.0), ("first", 500.0), ("second", 450.0)]
+            ("recheck1", 40.0), ("first", 500.0), ("second", 450.0), ("second_again", 420.0)]
     parts = sample.cpu_by_part(runs)
-    assert parts == {"settle": 5.0, "characterise": 122.0, "check": 161.0, "recheck": 40.0, "final": 950.0}
+    assert parts == {"settle": 5.0, "characterise": 122.0, "check": 161.0, "recheck": 40.0, "final": 1370.0}
     assert list(parts) == ["settle", "characterise", "check", "recheck", "final"]
 
 
@@ -688,3 +688,23 @@ def test_best_checked_prefers_a_longer_race_outside_the_window():
     assert sample.best_checked(checked[::-1], -1)["config"] == 2
     short = [{"config": 1, "delta": 9e-12, "cycles": 20.0}, {"config": 2, "delta": 9e-12, "cycles": 28.0}]
     assert sample.best_checked(short, +1)["config"] == 2
+
+
+def test_replacement_scales_the_other_checks_by_the_miss():
+    checked = [{"config": 1, "delta": 12e-12, "cycles": 35.0}, {"config": 2, "delta": 10e-12, "cycles": 44.0},
+               {"config": 3, "delta": 9e-12, "cycles": 52.0}, {"config": 4, "delta": -12e-12, "cycles": 44.0}]
+    # the race of configuration 1 ran 28 cycles for 35 checked, so configuration 2 should run about 35
+    config, cycles = sample.replacement(checked, checked[0], {"cycles": 28, "delta": 12e-12}, uniform(), 2 * DELAY)
+    assert (config, cycles) == (2, pytest.approx(35.2))
+    config, _ = sample.replacement(checked[::-1], checked[0], {"cycles": 28, "delta": 12e-12}, uniform(), 2 * DELAY)
+    assert config == 2
+
+
+def test_replacement_re_aims_from_the_final_race_without_a_fitting_check():
+    model = uniform()
+    model.d_rise[3, 1] += 10e-12
+    checked = [{"config": 0, "delta": 10e-12, "cycles": 40.0}]
+    # the race ran 80 cycles at 10 ps; stage 3 on inverter 1 doubles Delta and halves the race
+    config, cycles = sample.replacement(checked, checked[0], {"cycles": 80, "delta": 10e-12}, model, 2 * DELAY)
+    assert sample.stage_choices(config) == [0, 0, 1] + [0] * 13
+    assert cycles == pytest.approx(40)
