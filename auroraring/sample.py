@@ -20,9 +20,9 @@ from .waveform import RING, MeasureError
 CLK_PERIOD = 5e-9
 CLK_FIRST_RISE = 2.5e-9
 RESET_RELEASE = 1e-9
-AIM = 37
+AIM = 36
 FINAL_AIM = 35
-RE_AIM = (33, 45)
+RE_AIM = (34, 45)
 WINDOW = (30, 100)
 CANDIDATES = 20000
 SETTLE_PERIOD = 0.4e-9
@@ -36,9 +36,10 @@ RING_FLOOR = 200e6
 PARALLEL_RUNS = 3
 
 # The shrinking phase loses more than Delta a revolution in its last revolutions, so a race ends about where
-# the linear prediction puts the phase at four and a half element delays, not at the two of the collapse gap
-# itself (fitted to the four final races at tt of the power-gated ring, 32 to 70 cycles).
-AIM_GAP_ELEMENTS = 4.5
+# the linear prediction puts the phase at 4.2 element delays, not at the two of the collapse gap itself. Eight
+# final races of the extracted core at tt and ss_cold (37 to 48 cycles) came out 1.8 cycles shorter to 3.3
+# cycles longer than their checks predict with that gap, so a check must land 34 cycles or more.
+AIM_GAP_ELEMENTS = 4.2
 
 PICKS_PER_SIGN = 2
 
