@@ -547,3 +547,148 @@ tt,ss_hot --samples 2`` gave COUNT 37 for 38 ring cycles at tt mismatch sample 2
 ring node n5 crossed twice fewer times than n4, so the pulse died at the tap as in the two earlier cases.
 The other seven races of that run counted exactly, and the CI run of commit a994ea3 gave the same races.
 count_exact_typical and count_exact stand in signoff/pending with this race.
+
+Element delays from the own and the previous stage's inverter
+-------------------------------------------------------------
+
+The first characterisation put every stage on one inverter in four races, so each element was only ever
+driven by the inverter of the same index in the stage before it. The inverter selected in the previous stage
+sets the slope of the edge that an element receives, and in the CI run of commit b36566f the predicted Delta
+of the checked configurations missed the measured one by 10 ps rms (13 ps at ss_cold and ss_hot), which sent
+every sample into a second check run.
+
+The sample bench now writes the fall and the rise delay of element i as d_i(a) + p_i(c), with a the inverter
+of the element's own stage and c that of the stage before it. Eight races fix the form: every stage on
+inverter j, and stage k on inverter (j + k) mod 4, for j = 0 to 3. An element with a stage of its own and
+one before it sees the pairs (j, j) and (j + 1, j), which join its four d and four p in one cycle, so every
+sum d_i(a) + p_i(c) is determined and the eighth race is one redundant equation. Only the sums are measured,
+so p_i averages zero over c. A NAND has no inverter of its own and depends on stage 16 (NAND A) or stage 8
+(NAND B) through p alone, and stages 1 and 9 follow a NAND and have no p. The fit is a least-squares
+solution per element and edge, and it fails when the races leave a sum undetermined. ``fit_element_delays``
+returns the form as an ``ElementDelays`` table for any module that needs it.
+
+The residual of the fit, which only the redundant race can show, was 0.19 ps to 0.22 ps rms in every run.
+The bench prints the rms error of the predicted Delta against its four checked races as
+``prediction_rms_ps``. The checks and the final races on the whole circuit gave the figures below (``signoff
+sim signoff/auroraring.toml sample --corner tt --samples 2 -j 1 --out build/sample_tt``, and the same at
+ss_cold, mismatch samples 1 and 2).
+
+=======================================  ============  ============  ============  ============
+Figure                                   tt 1          tt 2          ss_cold 1     ss_cold 2
+=======================================  ============  ============  ============  ============
+prediction_rms_ps (four checks)          1.40          1.77          3.21          5.55
+worst check, predicted minus measured    +2.10 ps      -3.12 ps      -4.43 ps      -9.15 ps
+element_sigma_ps                         3.18          3.85          5.42          6.03
+final races, cycles                      36, 35        36, 38        42, 41        40, 42
+their checks, cycles                     34.4, 34.8    36.5, 38.2    37.6, 40.9    35.7, 42.6
+=======================================  ============  ============  ============  ============
+
+The 3 ps aimed at is met at tt and missed at ss_cold. At ss_cold the prediction overestimated the magnitude
+of Delta in seven of the eight checks. The measured Delta of a race at ss_cold drifts during the race
+itself: the per-revolution Delta of configuration 0x19ce03e4 (sample 2) went from -28.8 ps to -21.9 ps over
+its first four revolutions, against -33.2 ps predicted. A likely cause is that an element's delay depends on
+how long its input node rested since its previous edge, which changes as the two tap phases part, while the
+characterisation races keep both phases equal. This has not been confirmed by a run. Against the Delta that
+the same early revolutions give on the whole circuit, the four final races at ss_cold were predicted within
+0.2 ps to 1.6 ps. The rows judge the final races, and the checks only aim them.
+
+Characterisation races that shared a run
+-----------------------------------------
+
+The first version of the new characterisation ran its eight races four to a run on the core deck, with the
+configuration changed while START was low, and measured each element in the second revolution. At tt it
+predicted the checks within 3.67 ps rms (sample 1) and 3.09 ps (sample 2). Two causes were found. A race
+depends on the races before it in its run: configuration 0x664c8904 at tt sample 1, from the element delays
+of its second revolution, gave a Delta of 15.1 ps after a race of the all-zero configuration of 3.3
+revolutions, 16.6 ps after one of 5.5 revolutions and 16.5 ps as the first race of a run. The rails of the
+inverters that the previous configuration used and this one idles still hold their charge, which is a likely
+cause that no run has confirmed. And one revolution's element delays scatter by about 0.3 ps rms (up to 1
+ps) with the time points of the run, so the Delta of single revolutions of one race varied by up to 5.5 ps
+at tt. Every core run now holds one race, the first after the operating point as in a final run, and the
+element delays are averaged over revolutions 2 and 3. On the same checks at tt this gave 2.16 ps and 1.70 ps
+rms against 2.65 ps and 1.90 ps from the second revolution alone. Eight runs of 2.3 revolutions took 124 s
+of CPU at tt, as the two runs of four races had, and the third revolution brings them to 164 s to 187 s.
+
+Core deck with the whole circuit's draws
+----------------------------------------
+
+The characterisation and the checks run on a deck that holds the extracted core as its first instance, its
+tap load (the four clock gates of the TSPC, as the dummy in the core sees them, and the 2 fF tap wire) and
+PWL sources on START and CFG. The kit draws agauss per device in the order the netlist expands, so the top
+level now places the core first, and the whole-circuit deck places the circuit before its clock and reset
+drivers. In the expanded netlists of the two decks at tt sample 1 (``listing e``), all 1,202 devices of the
+core had the same w, l, delvto and factuo. With the earlier top level, which placed the controller first,
+none of the 1,202 matched. Every run of the bench shows the parameters of the core's first and last device
+(``show``), and the bench fails unless every run of both kinds shows the same values. The deck texts are
+still compared, now per deck kind: every core deck of a sample must equal the first but for its stop time
+and its 33 stimulus sources, and every whole-circuit deck the first but for its stop time.
+
+On the same draws, the element delays of one configuration on the two decks differed by 1.8 ps to 3.6 ps at
+most (revolutions 2 and 3), and the early Delta of the races by 0.07 ps to 2.9 ps. In all eight final races
+both NAND falls were faster on the core deck, by 0.3 ps to 3.6 ps, and at ss_cold the stage elements by 0.5
+ps to 0.7 ps on average. The time points differ between the decks, because the co-simulation's events and
+the rest of the circuit set them in the whole circuit (35 points a nanosecond while racing at ss_cold, 25 on
+the core deck), and the numerical error of a race is of this size: the same core race with a 20 ps maximum
+step moved the Delta of configuration 0x49f8bb9f at ss_cold from 31.6 ps to 34.3 ps and left its element
+delays up to 3.3 ps from the whole circuit's. Driving CFG and START through the whole circuit's inverters
+and buffer moved the Delta of configuration 0x092fa7ff from -28.9 ps to -29.4 ps, against -31.8 ps on the
+whole circuit, and left the NAND falls where they were. The cause of the NAND offset was not found. Every
+run keeps the trapezoidal method, reltol 1e-4, ``set xtrtol=7`` and a 50 ps maximum step, and the bench
+prints them.
+
+Sample bench CPU
+----------------
+
+Each figure below is the CPU of one sample run of the same commands, with at most three ngspice runs at once
+and the other work of the machine beside them.
+
+=======================================  ============  ============  ============  ============
+Part (s of CPU)                          tt 1          tt 2          ss_cold 1     ss_cold 2
+=======================================  ============  ============  ============  ============
+settling run                             4.9           7.9           5.7           4.5
+characterisation, eight core runs        187.4         164.1         179.2         158.7
+checks, four core runs                   129.3         116.5         143.0         128.0
+final races, whole circuit               912.2         1,060.7       1,350.7       1,200.4
+total                                    1,233.8       1,349.2       1,678.6       1,491.6
+=======================================  ============  ============  ============  ============
+
+No sample needed a second check run or a second final race. A final race costs about 120 s before START and
+after the collapse (about 590 points before START and 800 after, at 85 ms to 88 ms a point) and 10.7 s a
+cycle at tt and 14.3 s a cycle at ss_cold. The final races are therefore aimed at 35 cycles: four picks
+predicted at 36 cycles are checked, and the check nearest 35 within 34 to 45 cycles is raced. The collapse
+gap that turns a check into cycles is 4.2 element delays (it was 4.5), from the first eight final races at
+tt and ss_cold. With it, the final races at tt ran 0.5 cycles shorter to 1.6 cycles longer than their
+checks, and at ss_cold 0.6 cycles shorter to 4.4 cycles longer. A final race that lands outside 30 to 100
+cycles is raced once more with another configuration of its sign, and its COUNT still counts.
+
+The four runs above took 5,754 s of CPU. Ten sample runs are estimated at about 13,300 s (222 CPU-minutes),
+with ss_hot taken as ss_cold and the fast corners at about 1,100 s each from their shorter revolutions,
+against 446 CPU-minutes in the CI run of commit a994ea3. A sample stays over the 20 minute budget at ss_cold
+on the current extracted core, with 1,202 devices in the core and about 2,200 in the whole circuit.
+
+Both samples side by side
+-------------------------
+
+The first sample run at tt used ``signoff sim ... -j 3``, which ran both mismatch samples at once, each with
+up to three ngspice runs of its own. It was stopped, and the runs above used ``-j 1``.
+
+Device parameters printed in columns
+------------------------------------
+
+One ngspice ``show`` command for two devices printed them side by side in columns, in the reverse of the
+order given, and the bench read no parameters. Each device now has a ``show`` line of its own.
+
+Check races too short for their phases
+--------------------------------------
+
+The check races were first laid out from the revolution measured in the characterisation, at 5.3
+revolutions, where the revolution estimate had carried some margin. In a core run at tt the fifth high phase
+then ended after START fell, and its check failed. A check race now lasts 5.5 revolutions.
+
+A runt at tt sample 1
+---------------------
+
+In the run at tt sample 1 above, the race of configuration 0x2e2c19f3 (low tap phase narrowing) published
+COUNT 35 against 36 rising crossings of VDD/2 at the tap node. Its last low phase was a runt that stayed
+below VDD/2 for 169.8 ps, down to 0.414 V (186 mV below VDD/2), while ring node n5 rose only to 0.279 V. It
+is the runt of count_exact_typical, which the reading of a ring cycle counts and the tap buffer does not.
