@@ -43,10 +43,11 @@ AIM_GAP_ELEMENTS = 4.2
 
 PICKS_PER_SIGN = 2
 
-# Revolution periods used only to lay out the characterisation races, from the characterisation races of the
-# extracted core in CI. A run whose races end up with too few revolutions fails.
-REVOLUTION_ESTIMATE = {"tt": 2.72e-9, "ss_cold": 4.59e-9, "ss_hot": 4.45e-9, "ff_cold": 1.72e-9, "ff_hot": 1.87e-9}
-REVOLUTION_DEFAULT = 4.5e-9
+# Revolution periods used only to lay out the characterisation races, from the race bench on the folded
+# extracted core, nominal devices, with 3% added for mismatch. A run whose races end up with too few
+# revolutions fails.
+REVOLUTION_ESTIMATE = {"tt": 2.03e-9, "ss_cold": 3.44e-9, "ss_hot": 3.30e-9, "ff_cold": 1.30e-9, "ff_hot": 1.40e-9}
+REVOLUTION_DEFAULT = 3.5e-9
 
 # core deck timing: START edges, configuration edges, and START held low for a revolution and a half, so
 # the ring is static again before the configuration changes
