@@ -11,7 +11,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-RTL = ["rtl/auroraring_sampler.sv", "rtl/auroraring_controller.sv"]
+RTL = ["rtl/auroraring_health.sv", "rtl/auroraring_tuner.sv", "rtl/auroraring_sampler.sv", "rtl/auroraring_controller.sv"]
 TEST = "tests/rtl/reset_test.sv"
 FIGURES = ("unknown_outputs", "reset_errors")
 

@@ -64,21 +64,16 @@ module auroraring_controller (
     end
   end
 
-  // ring configuration
-  // CFG is loaded on the edge that lowers START or keeps it low, so the ring
-  // has the whole low cycle to settle on the new configuration.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      cfg <= '0;
-    end else if (manual && !start_next) begin
-      cfg <= cfg_in;
-    end
-  end
+  // sampler and tuner
+  logic hold;
+  logic settled;
+  logic timeout;
+  logic search_failed;
 
   auroraring_sampler sampler (
       .clk         (clk),
       .rst_n       (rst_n),
-      .run         (enable && manual),
+      .run         (enable && !hold),
       .count_sync  (count_sync),
       .start       (start),
       .start_next  (start_next),
@@ -86,11 +81,31 @@ module auroraring_controller (
       .count       (count),
       .random      (random),
       .random_valid(random_valid),
-      .alert       (alert)
+      .settled     (settled),
+      .timeout     (timeout)
   );
 
-  assign fail     = window_refused;
-  assign block_ok = 1'b0;
-  assign ready    = 1'b0;
+  auroraring_tuner tuner (
+      .clk           (clk),
+      .rst_n         (rst_n),
+      .enable        (enable),
+      .manual        (manual),
+      .cfg_in        (cfg_in),
+      .cfg_in_written(reg_we && reg_addr == ADDR_CFG_IN),
+      .window_low    (window_low),
+      .window_high   (window_high),
+      .racing        (start),
+      .start_next    (start_next),
+      .sample_valid  (settled),
+      .sample        (count_sync),
+      .hold          (hold),
+      .cfg           (cfg),
+      .block_ok      (block_ok),
+      .ready         (ready),
+      .alert         (alert),
+      .search_failed (search_failed)
+  );
+
+  assign fail = window_refused || search_failed;
 
 endmodule

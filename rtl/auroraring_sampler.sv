@@ -11,7 +11,8 @@ module auroraring_sampler (
     output logic [8:0] count,
     output logic [2:0] random,
     output logic       random_valid,
-    output logic       alert
+    output logic       settled,
+    output logic       timeout
 );
 
   typedef enum logic [1:0] {
@@ -32,7 +33,6 @@ module auroraring_sampler (
   logic [1:0] age;
   logic [8:0] previous;
   logic [8:0] before_previous;
-  logic       settled;
 
   // A read taken while the counter ripples can equal the read before it, so
   // the race is over only when three consecutive reads agree.
@@ -95,13 +95,13 @@ module auroraring_sampler (
       count        <= '0;
       random       <= '0;
       random_valid <= 1'b0;
-      alert        <= 1'b0;
+      timeout      <= 1'b0;
     end else begin
       random_valid <= settled;
       if (settled) begin
-        count  <= count_sync;
-        random <= count_sync[2:0];
-        alert  <= count_sync == TIMEOUT;
+        count   <= count_sync;
+        random  <= count_sync[2:0];
+        timeout <= count_sync == TIMEOUT;
       end
     end
   end

@@ -2,7 +2,7 @@
 # usage, from the project's root: tests/rtl/build.sh [smoke]
 set -euo pipefail
 
-rtl="rtl/auroraring_sampler.sv rtl/auroraring_controller.sv"
+rtl="rtl/auroraring_health.sv rtl/auroraring_tuner.sv rtl/auroraring_sampler.sv rtl/auroraring_controller.sv"
 mkdir -p build/rtl
 
 iverilog -g2012 -s auroraring_cosim -o build/rtl/auroraring_cosim.vvp $rtl rtl/auroraring_cosim.sv

@@ -162,17 +162,17 @@ module sampler_test;
       if (!random_valid) begin
         miss($sformatf("race %0d of %0d cycles published nothing", index, cycles));
       end else if (count !== expected || random !== expected[2:0] ||
-                   alert !== (expected == 511)) begin
-        miss($sformatf("race %0d: count %0d random %0d alert %b, expected %0d", index, count,
-                       random, alert, expected));
+                   dut.timeout !== (expected == 511)) begin
+        miss($sformatf("race %0d: count %0d random %0d timeout %b, expected %0d", index, count,
+                       random, dut.timeout, expected));
       end
       @(posedge clk);
       edge_time = $time;
       #100;
       if (!start) miss($sformatf("race %0d: START did not rise on the edge after it fell", index));
       if (random_valid) miss($sformatf("race %0d: RANDOM_VALID high for more than one cycle", index));
-      $display("race %0d: %0d cycles, period %0d ps, count %0d, alert %b", index, cycles,
-               race_period_ps[index], count, alert);
+      $display("race %0d: %0d cycles, period %0d ps, count %0d, timeout %b", index, cycles,
+               race_period_ps[index], count, dut.timeout);
       if (cycles > 0 && cycles <= 511) begin
         overhead_ps = int'(edge_time - last_tap[index]);
         $display("race %0d: %0d ps from the last tap edge to START", index, overhead_ps);

@@ -3,7 +3,7 @@
 # The stop-rule sweep in Icarus; fails when the sampler cuts a race short or publishes a wrong count.
 set -euo pipefail
 
-rtl="rtl/auroraring_sampler.sv rtl/auroraring_controller.sv"
+rtl="rtl/auroraring_health.sv rtl/auroraring_tuner.sv rtl/auroraring_sampler.sv rtl/auroraring_controller.sv"
 mkdir -p build/rtl
 iverilog -g2012 -s stop_rule_test -o build/rtl/stop_rule_test.vvp $rtl tests/rtl/stop_rule_test.sv
 (cd build/rtl && vvp -n stop_rule_test.vvp > stop_rule_test.log)

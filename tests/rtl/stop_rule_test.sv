@@ -211,7 +211,7 @@ module stop_rule_test;
   always @(negedge clk) begin
     if (random_valid === 1'b1) begin
       if (published) miss($sformatf("race %0d published twice", race_index));
-      if (count !== race_cycles[8:0] || random !== race_cycles[2:0] || alert !== 1'b0) begin
+      if (count !== race_cycles[8:0] || random !== race_cycles[2:0] || dut.timeout !== 1'b0) begin
         wrong_counts++;
         miss($sformatf("race %0d: count %0d for %0d cycles", race_index, count, race_cycles));
       end

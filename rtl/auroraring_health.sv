@@ -1,0 +1,61 @@
+`timescale 1ns / 1ps
+
+// Repetition count and adaptive proportion tests of NIST SP 800-90B, Section
+// 4.4, on the 3-bit samples. The cutoffs follow from the min-entropy per
+// sample that the model reports (python3 -m auroraring.entropy cutoffs H);
+// cutoffs set for more entropy than the source has would fail most blocks.
+module auroraring_health #(
+    parameter int REPETITION_CUTOFF = 18,
+    parameter int PROPORTION_CUTOFF = 278,
+    parameter int PROPORTION_WINDOW = 512
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       clear,
+    input  logic       valid,
+    input  logic [2:0] sample,
+    output logic       failed
+);
+
+  logic [2:0] last;
+  logic [5:0] repeats;
+  logic [2:0] window_first;
+  logic [9:0] position;
+  logic [9:0] hits;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      last      <= '0;
+      repeats   <= '0;
+      window_first <= '0;
+      position  <= '0;
+      hits   <= '0;
+      failed    <= 1'b0;
+    end else if (clear) begin
+      repeats  <= '0;
+      position <= '0;
+      hits  <= '0;
+      failed   <= 1'b0;
+    end else if (valid) begin
+      // repetition count
+      if (repeats != '0 && sample == last) begin
+        repeats <= repeats + 6'd1;
+        if (repeats + 6'd1 >= 6'(REPETITION_CUTOFF)) failed <= 1'b1;
+      end else begin
+        repeats <= 6'd1;
+      end
+      last <= sample;
+
+      // adaptive proportion, against the first sample of each window
+      if (position == '0) begin
+        window_first <= sample;
+        hits   <= 10'd1;
+      end else if (sample == window_first) begin
+        hits <= hits + 10'd1;
+        if (hits + 10'd1 >= 10'(PROPORTION_CUTOFF)) failed <= 1'b1;
+      end
+      position <= position == 10'(PROPORTION_WINDOW - 1) ? '0 : position + 10'd1;
+    end
+  end
+
+endmodule
