@@ -35,7 +35,7 @@ def test_missing_or_garbled_output_fails(text):
 def test_failed_compile_fails(tmp_path, monkeypatch):
     (tmp_path / "tests/rtl").mkdir(parents=True)
     (tmp_path / "rtl").mkdir()
-    for name in logic.RTL + [logic.TEST]:
+    for name in logic.RTL + [logic.RESET_TEST]:
         (tmp_path / name).write_text("module broken(\n")
     folder = tmp_path / "run"
     folder.mkdir()
@@ -44,6 +44,34 @@ def test_failed_compile_fails(tmp_path, monkeypatch):
 
 
 def test_reset_errors_fail_the_bench(monkeypatch, capsys):
-    monkeypatch.setattr(logic, "run", lambda root, folder: {"unknown_outputs": 0, "reset_errors": 2})
+    monkeypatch.setattr(logic, "run", lambda root, folder: {"unknown_outputs": 0, "reset_errors": 2,
+                                                             "cases": 6, "failures": 0})
     assert logic.main() == 1
     assert "unknown_outputs = 0" in capsys.readouterr().out
+
+
+def test_bench_figures_read_as_printed():
+    assert logic.parse("cases = 6\nfailures = 2\n", logic.BENCH_FIGURES) == {"cases": 6, "failures": 2}
+    with pytest.raises(logic.BenchError):
+        logic.parse("cases = 6\n", logic.BENCH_FIGURES)
+
+
+def test_bench_die_and_its_configurations():
+    die = logic.bench_die(logic.Path(__file__).resolve().parent.parent / logic.DIE)
+    slow, fast, long = logic.bench_configurations(die)
+    assert logic.model.race(die, slow) == logic.model.MAX_COUNT
+    assert 36 <= logic.model.race(die, fast) <= 44
+    assert 205 <= logic.model.race(die, long) <= 225
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"stage_ps": 210}', '{"stage_ps": "x", "nand_ps": 1, "sigma_ps": 1}'])
+def test_garbled_bench_die_fails(tmp_path, text):
+    path = tmp_path / "die.json"
+    path.write_text(text)
+    with pytest.raises(logic.BenchError):
+        logic.bench_die(path)
+
+
+def test_missing_bench_die_fails(tmp_path):
+    with pytest.raises(logic.BenchError):
+        logic.bench_die(tmp_path / "none.json")
