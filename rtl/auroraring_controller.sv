@@ -66,7 +66,6 @@ module auroraring_controller (
 
   // sampler and tuner
   logic hold;
-  logic settled;
   logic timeout;
   logic search_failed;
 
@@ -81,7 +80,6 @@ module auroraring_controller (
       .count       (count),
       .random      (random),
       .random_valid(random_valid),
-      .settled     (settled),
       .timeout     (timeout)
   );
 
@@ -96,8 +94,8 @@ module auroraring_controller (
       .window_high   (window_high),
       .racing        (start),
       .start_next    (start_next),
-      .sample_valid  (settled),
-      .sample        (count_sync),
+      .sample_valid  (random_valid),
+      .sample        (count),
       .hold          (hold),
       .cfg           (cfg),
       .block_ok      (block_ok),

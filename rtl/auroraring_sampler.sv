@@ -11,7 +11,6 @@ module auroraring_sampler (
     output logic [8:0] count,
     output logic [2:0] random,
     output logic       random_valid,
-    output logic       settled,
     output logic       timeout
 );
 
@@ -33,6 +32,7 @@ module auroraring_sampler (
   logic [1:0] age;
   logic [8:0] previous;
   logic [8:0] before_previous;
+  logic       settled;
 
   // A read taken while the counter ripples can equal the read before it, so
   // the race is over only when three consecutive reads agree.

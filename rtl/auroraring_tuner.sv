@@ -55,7 +55,9 @@ module auroraring_tuner #(
   // the race then running still counts with the old configuration, so its
   // sample is left out. No block mixes two configurations.
   assign restart = enable && (manual != manual_last || (manual && cfg_in_written));
-  assign hold = state == PROPOSE || state == FAILED;
+  // A failed trial holds the next race back at once, so no race starts on the
+  // rejected configuration. Samples arrive registered from the sampler.
+  assign hold = state == PROPOSE || state == FAILED || (state == RUN && !manual && block_failed);
   assign counted = sample_valid && !stale;
 
   // block statistics, the sample that ends a block included
