@@ -31,13 +31,15 @@ module auroraring_sampler (
   state_t     state_next;
   logic [1:0] age;
   logic [8:0] previous;
-  logic [8:0] before_previous;
+  logic       repeated;
   logic       settled;
 
   // A read taken while the counter ripples can equal the read before it, so
-  // the race is over only when three consecutive reads agree.
+  // the race is over only when three consecutive reads agree. repeated holds
+  // the comparison of the two reads before, so COUNT_SYNC, which arrives half
+  // a cycle late from the falling-edge rank, passes one comparator only.
   assign settled = run && state == RACE && age == COMPARE_AGE &&
-                   count_sync == previous && previous == before_previous;
+                   count_sync == previous && repeated;
 
   // next state
   always_comb begin
@@ -74,13 +76,13 @@ module auroraring_sampler (
       cnt_rst_n       <= 1'b0;
       age             <= '0;
       previous        <= '0;
-      before_previous <= '0;
+      repeated        <= 1'b0;
     end else begin
       state           <= state_next;
       start           <= start_next;
       cnt_rst_n       <= start_next;
       previous        <= count_sync;
-      before_previous <= previous;
+      repeated        <= count_sync == previous;
       if (state != RACE) begin
         age <= '0;
       end else if (age != COMPARE_AGE) begin
