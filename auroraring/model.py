@@ -137,13 +137,15 @@ def run_die(binary, die, folder, after=256, before=256):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{die.name}.hex"
     samples = folder / f"{die.name}.samples"
+    untuned = folder / f"{die.name}.untuned"
     write_die(die, path)
-    result = subprocess.run([str(binary), f"+die={path}", f"+before={before}", f"+after={after}", f"+samples={samples}"],
+    result = subprocess.run([str(binary), f"+die={path}", f"+before={before}", f"+after={after}", f"+samples={samples}",
+                             f"+untuned={untuned}"],
                             cwd=folder, capture_output=True, text=True)
     if result.returncode != 0:
         raise ModelError(f"model run of {die.name} failed:\n{result.stdout[-1500:]}{result.stderr[-1500:]}")
     figures = dict(FIGURE.findall(result.stdout))
-    for name in ("mean_count_before", "trials", "accepted", "cfg"):
+    for name in ("mean_count_before", "sample_ns_before", "trials", "accepted", "cfg"):
         if name not in figures:
             raise ModelError(f"model run of {die.name} printed no {name}")
     accepted = figures["accepted"] == "1"
@@ -152,6 +154,7 @@ def run_die(binary, die, folder, after=256, before=256):
         raise ModelError(f"model run of {die.name} kept {len(kept)} samples, not {after}")
     return {"name": die.name, "accepted": accepted, "trials": int(figures["trials"]),
             "config": int(figures["cfg"], 16), "mean_before": float(figures["mean_count_before"]),
+            "sample_ns_before": float(figures["sample_ns_before"]),
             "mean_after": float(figures.get("mean_count_after", "nan")),
             "sample_ns": float(figures.get("sample_ns", "nan")), "samples": kept}
 

@@ -7,8 +7,8 @@ estimate from .noise on one stage of the schematic with the extracted ring node 
 ring hardly collapses, so only the frequency agreement and the energy are taken there."""
 
 import os
+import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -71,7 +71,9 @@ def racing_current(table, start, stop, revolution):
     window = (table["time"] > start + revolution) & (table["time"] < stop)
     if window.sum() < 10:
         raise BenchError("too few points to take the racing current")
-    current = -np.trapezoid(sample.column_of(table, "i(vdd)")[window], table["time"][window])
+    if "i(vdd)" not in table:
+        raise BenchError("no supply current in the race")
+    current = -np.trapezoid(table["i(vdd)"][window], table["time"][window])
     return current / (table["time"][window][-1] - table["time"][window][0])
 
 
@@ -82,20 +84,23 @@ def shrinking_phases(table, start, stop, vdd, delta):
     return (low if delta > 0 else high)[1:]
 
 
-def fit_collapse(phases, delta):
+def fit_collapse(phases):
     """Collapse gap, and the extra loss a exp(-(s - g_c) / lambda) of the last revolutions.
 
-    The gap lies half the last loss below the last phase that the ring carried. The extra loss is what each
-    revolution loses beyond |delta|, fitted where it exceeds a picosecond."""
+    The gap lies half the last loss below the last phase that the ring carried. The loss a revolution early
+    in the race, where the phases are wide, is |delta|; the extra loss is the rest, fitted where it stands
+    clear of the scatter of the early losses."""
     phases = np.asarray(phases, float)
-    if len(phases) < 6:
-        raise MeasureError(f"a collapse fit needs six shrinking phases, not {len(phases)}")
+    if len(phases) < 8:
+        raise MeasureError(f"a collapse fit needs eight shrinking phases, not {len(phases)}")
     losses = phases[:-1] - phases[1:]
     if np.any(losses <= 0):
         raise MeasureError("the shrinking phase grew in a revolution")
+    early = losses[:len(losses) // 2]
+    delta = float(np.median(early))
     gap = float(phases[-1] - losses[-1] / 2)
-    extra = losses - abs(delta)
-    usable = extra > 1e-12
+    extra = losses - delta
+    usable = extra > max(1e-12, 3 * float(np.std(early)))
     if usable.sum() >= 3:
         slope, intercept = np.polyfit(phases[:-1][usable] - gap, np.log(extra[usable]), 1)
         if slope < 0:
@@ -121,12 +126,17 @@ def element_jitter(setting):
     folder = setting.folder / "noise"
     folder.mkdir(exist_ok=True)
     (folder / "noise.sp").write_text(noise.deck(setting.header, setting.root / "cells/auroraring_stage.spice",
-                                                load, setting.vdd))
-    sample.run_ngspice_log(setting, "noise", folder, "noise")
+                                                setting.kit_cells, load, setting.vdd))
+    sample.run_ngspice(setting, "noise", folder, "noise")
     frequency, density = noise.noise_current(folder / "noise.txt", folder / "impedance.txt")
     white, corner = noise.white_and_corner(frequency, density)
     delay, drive = noise.edge(folder / "edge.txt", setting.vdd)
     return noise.jitter(white, delay, drive), corner, load
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def nist_bits(samples):
@@ -173,8 +183,7 @@ def main():
     if seeded:
         predicted_delta = model.ring(die_of(delays, launch=launch, sigma_rev=sigma_rev, settle=settle, **collapse),
                                      config)[0]
-        gap, compression, length = fit_collapse(shrinking_phases(table, start, stop, setting.vdd, predicted_delta),
-                                                predicted_delta)
+        gap, compression, length = fit_collapse(shrinking_phases(table, start, stop, setting.vdd, predicted_delta))
         collapse = dict(collapse_gap=gap, compression=compression, compression_length=length)
     own = die_of(delays, launch=launch, sigma_rev=sigma_rev, settle=settle, seed=1 + setting.seed, name="own", **collapse)
     modelled = model.frequency(own, config)
@@ -184,12 +193,13 @@ def main():
           f"gap {collapse['collapse_gap'] * 1e12:.0f} ps, extra loss {collapse['compression'] * 1e12:.1f} ps over "
           f"{collapse['compression_length'] * 1e12:.0f} ps", flush=True)
     if seeded:
-        carried = waveform.cycles(table["time"], tap, setting.vdd, start, stop)
+        following = sample.column(table, sample.ring_nodes(sample.CORE)[NEXT])
+        carried = waveform.cycles(table["time"], tap, following, setting.vdd, start, stop)
         print(f"# race to collapse: {carried} tap rises on transistors, {model.race(own, config)} in the noiseless model",
               flush=True)
 
     # the controller RTL around the model
-    started = time.process_time()
+    started = children_cpu()
     binary = model.build(setting.folder / "verilated")
     own_run = model.run_die(binary, own, setting.folder / "dies", after=(NIST_BITS + 2) // 3 + 1 if seeded else 256)
     overhead = own_run["sample_ns_before"] * 1e-9 - own_run["mean_before"] * model.ring(own, 0)[1]
@@ -204,7 +214,7 @@ def main():
         sample_time = WINDOW_CENTRE * revolution + overhead
         print(f"# energy at a mean of {WINDOW_CENTRE} cycles, {sample_time * 1e9:.1f} ns a sample")
         print(f"energy_pj_per_bit = {power * sample_time / 3 * 1e12:.3f}")
-        print(f"# cpu of the model runs {time.process_time() - started:.1f} s; "
+        print(f"# cpu of the model runs {children_cpu() - started:.1f} s; "
               f"ngspice {sum(seconds for _, seconds in setting.cpu_seconds):.1f} s")
         return
     if not own_run["accepted"]:
@@ -232,7 +242,7 @@ def main():
     throughput = 3 / (own_run["sample_ns"] * 1e-9)
     print(f"# NIST on {NIST_BITS} bits of the own die: frequency {values['frequency']:.4f}, runs {values['runs']:.4f}, "
           f"approximate entropy {values['approximate_entropy']:.4f}")
-    print(f"# cpu of the model runs {time.process_time() - started:.1f} s; "
+    print(f"# cpu of Verilator and the model runs {children_cpu() - started:.1f} s; "
           f"ngspice {sum(seconds for _, seconds in setting.cpu_seconds):.1f} s")
     print(f"throughput_mbps = {throughput * 1e-6:.3f}")
     print(f"tune_yield_pct = {100 * len(passed) / dies:.1f}")

@@ -19,13 +19,14 @@ class NoiseError(Exception):
     pass
 
 
-def deck(header, stage_file, wiring, vdd):
+def deck(header, stage_file, cells_file, wiring, vdd):
     """Two copies of a chain of stages on inverter 0: one biased at the switching point for .noise and the
     output impedance, one switched by a real edge for the delay and the current into the node. The default
     sparse solver stands in for KLU, which gives wrong .noise results."""
     wire = f"{wiring * 1e15:.3f}f"
     return f"""* element noise at the switching point
 .include {header}
+.include {cells_file}
 .include {stage_file}
 .option sparse
 

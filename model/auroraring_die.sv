@@ -7,6 +7,7 @@
 //   +before=N      samples of the all-zero configuration (default 256)
 //   +after=N       samples kept after READY (default 256)
 //   +samples=FILE  where those samples go, one count a line
+//   +untuned=FILE  where the all-zero configuration's samples go
 module auroraring_die;
 
   localparam int CLOCK_PS = 5000;
@@ -92,6 +93,7 @@ module auroraring_die;
     int    after = 256;
     string path;
     int    file = 0;
+    int    untuned_file = 0;
     real   mean;
     real   period;
     int    timeouts;
@@ -102,6 +104,10 @@ module auroraring_die;
       file = $fopen(path, "w");
       if (file == 0) $fatal(1, "cannot open %s", path);
     end
+    if ($value$plusargs("untuned=%s", path)) begin
+      untuned_file = $fopen(path, "w");
+      if (untuned_file == 0) $fatal(1, "cannot open %s", path);
+    end
 
     repeat (3) @(posedge clk);
     rst_n = 1'b1;
@@ -109,9 +115,11 @@ module auroraring_die;
     // the all-zero configuration, before tuning
     write_register(2'd1, 32'h0);
     write_register(2'd0, 32'd3);
-    collect(untuned, 0, mean, timeouts, period);
+    collect(untuned, untuned_file, mean, timeouts, period);
+    if (untuned_file != 0) $fclose(untuned_file);
     $display("mean_count_before = %.3f", mean);
     $display("timeouts_before = %0d", timeouts);
+    $display("sample_ns_before = %.3f", period / 1000.0);
     write_register(2'd0, 32'd0);
     repeat (4) @(posedge clk);
 
