@@ -6,7 +6,7 @@ PYTHON ?= python3
 RTL := $(wildcard rtl/*.sv)
 COSIM := build/rtl/auroraring_cosim.vvp
 
-.PHONY: all rtl test typ corners gds core stage floor pulse synchronizer crossings runt rules signoff clean
+.PHONY: all rtl test typ corners gds core stage floor pulse synchronizer crossings runt rules model tune flow datasheet signoff clean
 
 all: rtl
 
@@ -72,6 +72,27 @@ runt: $(RACE)
 # LU.b and the wide-line spacing rules, measured on the drawn core
 rules: gds
 	$(PYTHON) layout/rules.py $(CORE_GDS) auroraring_core
+
+# real-number model fitted per corner, each with the tuner around it on mismatch samples at ss_cold
+model: rtl gds
+	signoff sim $(CONFIG) model --corner $(CORNERS) -j $(JOBS) --out build/model
+	signoff sim $(CONFIG) model --corner ss_cold --samples 2 -j $(JOBS) --out build/model_samples
+
+# tuning yield over DIES model dies at one corner; the misses are listed by die in the run's log
+DIES ?= 100
+CORNER ?= ss_cold
+tune: rtl gds
+	DIES=$(DIES) signoff sim $(CONFIG) model --corner $(CORNER) --samples 2 -j $(JOBS) --out build/tune
+	grep -h "^# tuning" build/tune/spec/model/*/command.log
+
+# the controller through the stock OpenROAD flow
+flow:
+	signoff sim $(CONFIG) flow --out build/flow_bench
+
+# plots of the datasheet from the last sign-off run
+datasheet:
+	$(PYTHON) doc/plots.py build/signoff/auroraring
+	$(PYTHON) layout/plot_core.py $(CORE_GDS) doc/auroraring_core.png
 
 signoff: rtl
 	signoff run $(CONFIG) -j $(JOBS)

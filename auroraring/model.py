@@ -156,7 +156,8 @@ def run_die(binary, die, folder, after=256, before=256):
             "config": int(figures["cfg"], 16), "mean_before": float(figures["mean_count_before"]),
             "sample_ns_before": float(figures["sample_ns_before"]),
             "mean_after": float(figures.get("mean_count_after", "nan")),
-            "sample_ns": float(figures.get("sample_ns", "nan")), "samples": kept}
+            "sample_ns": float(figures.get("sample_ns", "nan")), "samples": kept,
+            "blocks_passed": int(figures.get("blocks_passed", "0"))}
 
 
 def spread(die):

@@ -189,9 +189,13 @@ def main():
     modelled = model.frequency(own, config)
     error = abs(modelled - measured) / measured * 100
     print(f"# race 0x{config:08x}: ring {measured * 1e-6:.1f} MHz on transistors, {modelled * 1e-6:.1f} MHz in the "
-          f"model; racing current {current * 1e6:.1f} uA (core and counter); launch {launch * 1e12:.0f} ps; collapse "
-          f"gap {collapse['collapse_gap'] * 1e12:.0f} ps, extra loss {collapse['compression'] * 1e12:.1f} ps over "
-          f"{collapse['compression_length'] * 1e12:.0f} ps", flush=True)
+          f"model; racing current {current * 1e6:.1f} uA (core and counter); launch {launch * 1e12:.0f} ps", flush=True)
+    if seeded:
+        print(f"# collapse gap {collapse['collapse_gap'] * 1e12:.0f} ps, extra loss {collapse['compression'] * 1e12:.1f} ps "
+              f"over {collapse['compression_length'] * 1e12:.0f} ps", flush=True)
+    else:
+        print("# nominal devices: no collapse fitted, the die's gap is two element delays and only the frequency and "
+              "the energy are taken", flush=True)
     if seeded:
         following = sample.column(table, sample.ring_nodes(sample.CORE)[NEXT])
         carried = waveform.cycles(table["time"], tap, following, setting.vdd, start, stop)
@@ -214,7 +218,7 @@ def main():
         sample_time = WINDOW_CENTRE * revolution + overhead
         print(f"# energy at a mean of {WINDOW_CENTRE} cycles, {sample_time * 1e9:.1f} ns a sample")
         print(f"energy_pj_per_bit = {power * sample_time / 3 * 1e12:.3f}")
-        print(f"# cpu of the model runs {children_cpu() - started:.1f} s; "
+        print(f"# cpu of Verilator and the model runs {children_cpu() - started:.1f} s; "
               f"ngspice {sum(seconds for _, seconds in setting.cpu_seconds):.1f} s")
         return
     if not own_run["accepted"]:
@@ -240,6 +244,7 @@ def main():
     kept = own_run["samples"]
     values = nist.smallest_p(nist_bits(kept))
     throughput = 3 / (own_run["sample_ns"] * 1e-9)
+    print(f"# own die held on 0x{own_run['config']:08x}: {own_run['blocks_passed']} of {len(kept) // 256} blocks passed")
     print(f"# NIST on {NIST_BITS} bits of the own die: frequency {values['frequency']:.4f}, runs {values['runs']:.4f}, "
           f"approximate entropy {values['approximate_entropy']:.4f}")
     print(f"# cpu of Verilator and the model runs {children_cpu() - started:.1f} s; "

@@ -2,7 +2,7 @@
 
 // One model die around the controller RTL: the mean count of the all-zero
 // configuration, then the tuner's search, then samples of the configuration it
-// accepts.
+// accepts, held in manual mode.
 //   +die=FILE      model parameters
 //   +before=N      samples of the all-zero configuration (default 256)
 //   +after=N       samples kept after READY (default 256)
@@ -60,7 +60,12 @@ module auroraring_die;
   always #(CLOCK_PS / 2) clk = ~clk;
 
   int proposals = 0;
-  always @(posedge clk) if (controller.tuner.state == controller.tuner.PROPOSE) proposals++;
+  int passed_blocks = 0;
+  logic [31:0] accepted_cfg;
+  always @(posedge clk) begin
+    if (controller.tuner.state == controller.tuner.PROPOSE) proposals++;
+    if (block_ok) passed_blocks++;
+  end
 
   task automatic write_register(input logic [1:0] address, input logic [31:0] data);
     @(negedge clk);
@@ -134,8 +139,14 @@ module auroraring_die;
       $finish;
     end
 
-    // samples of the accepted configuration
+    // samples of the accepted configuration, held in manual mode so that a block that fails does not send
+    // the tuner searching in the middle of the record
+    accepted_cfg = cfg;
+    write_register(2'd1, accepted_cfg);
+    write_register(2'd0, 32'd3);
+    passed_blocks = 0;
     collect(after, file, mean, timeouts, period);
+    $display("blocks_passed = %0d", passed_blocks);
     $display("mean_count_after = %.3f", mean);
     $display("timeouts_after = %0d", timeouts);
     $display("sample_ns = %.3f", period / 1000.0);
