@@ -170,7 +170,7 @@ def main():
     if seeded:
         found = sample.candidates(setting, delays, sample.AIM_GAP_ELEMENTS * revolution / model.ELEMENTS)
         predicted, config, delta = min(found, key=lambda item: abs(item[0] - COLLAPSE_AIM))
-        revolutions = predicted * 1.6 + 6
+        revolutions = predicted * 1.4 + 4
     else:
         config = int(np.random.default_rng(7).integers(0, 2**32, dtype=np.uint64))
         revolutions = CHECK_REVOLUTIONS + 0.5
