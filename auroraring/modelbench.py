@@ -78,10 +78,13 @@ def racing_current(table, start, stop, revolution):
 
 
 def shrinking_phases(table, start, stop, vdd, delta):
-    """The tap phase that shrinks, revolution by revolution, with the launch's first phase left out."""
-    tap = sample.column(table, sample.ring_nodes(sample.CORE)[TAP])
-    high, low = waveform.tap_phases(table["time"], tap, vdd, start, stop)
-    return (low if delta > 0 else high)[1:]
+    """The tap phase that shrinks, revolution by revolution, with the launch's first phase left out. A last
+    phase that the next ring node does not carry is a runt of the tap alone, and it is dropped."""
+    nodes = sample.ring_nodes(sample.CORE)
+    tap_high, tap_low = waveform.tap_phases(table["time"], sample.column(table, nodes[TAP]), vdd, start, stop)
+    next_high, next_low = waveform.tap_phases(table["time"], sample.column(table, nodes[NEXT]), vdd, start, stop)
+    tap, carried = (tap_low, next_high) if delta > 0 else (tap_high, next_low)
+    return tap[1:min(len(tap), len(carried))]
 
 
 def fit_collapse(phases):
@@ -99,6 +102,8 @@ def fit_collapse(phases):
     early = losses[:len(losses) // 2]
     delta = float(np.median(early))
     gap = float(phases[-1] - losses[-1] / 2)
+    if gap <= 0:
+        raise MeasureError(f"the last carried phase of {phases[-1] * 1e12:.0f} ps leaves no collapse gap")
     extra = losses - delta
     usable = extra > max(1e-12, 3 * float(np.std(early)))
     if usable.sum() >= 3:
