@@ -14,7 +14,8 @@ module auroraring_health #(
     input  logic       clear,
     input  logic       valid,
     input  logic [2:0] sample,
-    output logic       failed
+    output logic       failed,
+    output logic       failing
 );
 
   logic [2:0] last;
@@ -22,25 +23,32 @@ module auroraring_health #(
   logic [2:0] window_first;
   logic [9:0] position;
   logic [9:0] hits;
+  logic       repeat_fails;
+  logic       proportion_fails;
+
+  // this sample fails, so the block that it closes fails with it
+  assign repeat_fails = valid && repeats != '0 && sample == last && repeats + 6'd1 >= 6'(REPETITION_CUTOFF);
+  assign proportion_fails = valid && position != '0 && sample == window_first &&
+                            hits + 10'd1 >= 10'(PROPORTION_CUTOFF);
+  assign failing = repeat_fails || proportion_fails;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      last      <= '0;
-      repeats   <= '0;
+      last         <= '0;
+      repeats      <= '0;
       window_first <= '0;
-      position  <= '0;
-      hits   <= '0;
-      failed    <= 1'b0;
+      position     <= '0;
+      hits         <= '0;
+      failed       <= 1'b0;
     end else if (clear) begin
       repeats  <= '0;
       position <= '0;
-      hits  <= '0;
+      hits     <= '0;
       failed   <= 1'b0;
     end else if (valid) begin
       // repetition count
       if (repeats != '0 && sample == last) begin
         repeats <= repeats + 6'd1;
-        if (repeats + 6'd1 >= 6'(REPETITION_CUTOFF)) failed <= 1'b1;
       end else begin
         repeats <= 6'd1;
       end
@@ -49,12 +57,12 @@ module auroraring_health #(
       // adaptive proportion, against the first sample of each window
       if (position == '0) begin
         window_first <= sample;
-        hits   <= 10'd1;
+        hits         <= 10'd1;
       end else if (sample == window_first) begin
         hits <= hits + 10'd1;
-        if (hits + 10'd1 >= 10'(PROPORTION_CUTOFF)) failed <= 1'b1;
       end
       position <= position == 10'(PROPORTION_WINDOW - 1) ? '0 : position + 10'd1;
+      if (repeat_fails || proportion_fails) failed <= 1'b1;
     end
   end
 

@@ -43,6 +43,7 @@ module auroraring_tuner #(
   logic [16:0] sum;
   logic        manual_last;
   logic        health_failed;
+  logic        health_failing;
   logic        restart;
   logic        last_sample;
   logic [16:0] total;
@@ -63,7 +64,7 @@ module auroraring_tuner #(
   // block statistics, the sample that ends a block included
   assign total = sum + 17'(sample);
   assign last_sample = taken == 9'(BLOCK - 1);
-  assign block_failed = counted && (sample == TIMEOUT || health_failed ||
+  assign block_failed = counted && (sample == TIMEOUT || health_failed || health_failing ||
                         (last_sample && (total < 17'(window_low) * 17'(BLOCK) ||
                                          total > 17'(window_high) * 17'(BLOCK))));
   assign block_passed = counted && last_sample && !block_failed;
@@ -77,7 +78,8 @@ module auroraring_tuner #(
       .clear (state != RUN || restart || block_failed),
       .valid (counted),
       .sample(sample[2:0]),
-      .failed(health_failed)
+      .failed(health_failed),
+      .failing(health_failing)
   );
 
   // proposals, x^32 + x^22 + x^2 + x + 1
