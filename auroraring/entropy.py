@@ -1,6 +1,7 @@
 """Min-entropy of raw samples and the health-test cutoffs that follow from it, after NIST SP 800-90B."""
 
 import math
+import sys
 
 import numpy as np
 
@@ -54,3 +55,22 @@ def proportion_cutoff(entropy, window=PROPORTION_WINDOW):
     terms = np.exp(logs - logs.max())
     cumulative = np.cumsum(terms) / terms.sum()
     return int(np.nonzero(cumulative >= 1 - ALPHA)[0][0]) + 1
+
+
+def main(arguments):
+    """python3 -m auroraring.entropy cutoffs H: the two cutoffs for a min-entropy of H bits a sample."""
+    if len(arguments) != 2 or arguments[0] != "cutoffs":
+        print("usage: python3 -m auroraring.entropy cutoffs H", file=sys.stderr)
+        return 2
+    try:
+        entropy = float(arguments[1])
+        print(f"repetition_cutoff = {repetition_cutoff(entropy)}")
+        print(f"proportion_cutoff = {proportion_cutoff(entropy)}")
+    except (ValueError, SampleError) as error:
+        print(f"entropy: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -105,3 +105,11 @@ def test_cutoff_needs_entropy():
         entropy.repetition_cutoff(0)
     with pytest.raises(entropy.SampleError):
         entropy.proportion_cutoff(float("nan"))
+
+
+def test_cutoff_command(capsys):
+    assert entropy.main(["cutoffs", "0.5"]) == 0
+    assert capsys.readouterr().out == "repetition_cutoff = 41\nproportion_cutoff = 410\n"
+    assert entropy.main(["cutoffs"]) == 2
+    assert entropy.main(["cutoffs", "none"]) == 1
+    assert entropy.main(["cutoffs", "0"]) == 1

@@ -1,0 +1,125 @@
+auroraring datasheet
+====================
+
+auroraring is a true random number generator for the secure subsystem of an IHP SG13G2 system-on-chip. Two
+falling edges are launched half a ring apart into an even ring of eighteen inverting elements, two NANDs
+and sixteen tunable stages. Each revolution changes the gap between the edges by the residual rise-fall
+mismatch of the ring, Delta, plus thermal jitter, and the ring stops when one edge overtakes the other. A
+ripple counter counts the revolutions, a two-rank synchronizer brings the count into the CLK domain, and
+the three least significant bits of each count are the random output. Every stage holds four power-gated
+inverters behind a transmission-gate 4:1 mux, so the 32 configuration bits choose among 4^16 rings. A
+controller searches them for one whose mean count sits in a window, 70 to 85 cycles by default, and checks
+every block of 256 samples while it runs.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+                 CFG[31:0]                 TAP (stage 4)               COUNT[8:0]              COUNT_SYNC[8:0]
+    controller ─────────────┐   ┌────────────────────────────┐ ───────► counter ───────────► synchronizer ──────────► controller
+    (SystemVerilog)  START ─┴─► │ injector + 16-stage ring   │           TSPC bit 0,            2 x sg13g2_dfrbp_1
+                                │ (the drawn core)           │ ─► dummy  8 x sg13g2_dfrbp_1     per bit, rising
+                    CNT_RST_N ──┼────────────────────────────┼─────────► saturates at 511       then falling CLK
+                                └────────────────────────────┘
+
+.. image:: auroraring_core.png
+
+The drawn core (ring and injector) is 162.45 um by 29.40 um, 4,776 um2. Stages 13 to 16, NAND A and stages 1
+to 4 run along the top row and the point-symmetric image below, so element i is the image of element i+9
+and the tap at the top right is the image of its dummy at the bottom left.
+
+Ports
+-----
+
+=====================================  =========  ======  ===================================================
+Port                                   Direction  Width   Description
+=====================================  =========  ======  ===================================================
+VDD, VSS                               supply     1       1.08 V to 1.32 V, one supply for every block
+CLK                                    input      1       200 MHz control clock
+RST_N                                  input      1       controller reset, active low
+REG_WE                                 input      1       register write strobe, taken on the rising CLK edge
+REG_ADDR                               input      2       register address
+REG_WDATA                              input      32      register write data
+RANDOM                                 output     3       three least significant bits of the last count
+RANDOM_VALID                           output     1       one CLK cycle for each new sample
+COUNT                                  output     9       last count, for monitoring
+BLOCK_OK                               output     1       one CLK cycle at the end of a block of 256 samples that passed
+READY                                  output     1       a configuration is accepted
+ALERT                                  output     1       the last block failed (mean out of window, timeout or health test)
+FAIL                                   output     1       the search ended without a configuration, or a window was refused
+CFG                                    output     32      configuration in use
+=====================================  =========  ======  ===================================================
+
+Registers
+---------
+
+Registers are write-only and take effect on the CLK edge that samples REG_WE.
+
+=======  =========  =====  ============  =========================================================================
+Address  Name       Bits   Reset         Function
+=======  =========  =====  ============  =========================================================================
+0        CONTROL    0      0             ENABLE: races run while set
+                    1      0             MANUAL: the configuration comes from CFG_IN and no search runs
+1        CFG_IN     31:0   0             configuration of manual mode; stage k takes bits 2k-1 and 2k-2
+2        WINDOW     8:0    70            lowest accepted block mean, in cycles
+                    24:16  85            highest accepted block mean, in cycles
+=======  =========  =====  ============  =========================================================================
+
+A window whose low bound is not below its high bound is refused: FAIL rises and the old window stays.
+
+Operation
+---------
+
+While RST_N is low, START and CNT_RST_N are held low, so every race opens with a cleared counter. With
+ENABLE set, the sampler raises START, and both NANDs of the injector launch their edges together. The
+counter counts every ring cycle at the tap, a rising crossing of VDD/2 that the next ring node answers. When
+the ring collapses the count stops, or it saturates at 511 as a timeout. The sampler compares each
+COUNT_SYNC value with the two before it and lowers START on the CLK edge where three consecutive reads
+agree, because a read taken while the ripple counter settles can equal the read before it. That value is
+published on COUNT and RANDOM with RANDOM_VALID, and START rises again on the next edge.
+
+In automatic mode (MANUAL clear) the tuner proposes 32 configuration bits from a 32-bit LFSR and takes 256
+samples with each proposal. A block fails on a mean outside the window, on any timeout (the trial ends at
+once) or on a health test. A failed trial raises ALERT and the next proposal is loaded while START stays
+low. The first block that passes raises READY and pulses BLOCK_OK, and every later block is checked the
+same way, so a disturbance that moves the mean or locks the count drops READY, raises ALERT and resumes the
+search. After 500 failed trials in a row the search stops with FAIL until ENABLE is cleared. A write of
+MANUAL or, in manual mode, of CFG_IN restarts the block without BLOCK_OK, and the sample of a race that ran
+on the old configuration is left out. A consumer keeps the samples of a block and discards them unless
+BLOCK_OK closes that block.
+
+The repetition count and adaptive proportion tests of NIST SP 800-90B (Section 4.4) run on every 3-bit
+sample, with a false-alarm probability of 2^-20 each. Their cutoffs follow from the min-entropy per sample
+that the model gives at ss_cold, the corner of least noise, and are set in rtl/auroraring_tuner.sv.
+
+Corners
+-------
+
+=======  =======  ======  ===========  ==================================
+Corner   Process  VDD     Temperature  Passives (res, cap, hbt)
+=======  =======  ======  ===========  ==================================
+tt       tt       1.20 V  27 C         typical
+ss_cold  ss       1.08 V  -40 C        wcs
+ss_hot   ss       1.08 V  120 C        wcs
+ff_cold  ff       1.32 V  -40 C        bcs
+ff_hot   ff       1.32 V  120 C        bcs
+=======  =======  ======  ===========  ==================================
+
+Results
+-------
+
+RESULTS
+
+Open rows
+---------
+
+OPEN
+
+Plots
+-----
+
+The plots are written by ``python3 doc/plots.py RUN`` (``make datasheet``) from the sign-off run named with
+each.
+
+PLOTS
