@@ -1070,3 +1070,75 @@ In the run at tt sample 1 above, the race of configuration 0x2e2c19f3 (low tap p
 COUNT 35 against 36 rising crossings of VDD/2 at the tap node. Its last low phase was a runt that stayed
 below VDD/2 for 169.8 ps, down to 0.414 V (186 mV below VDD/2), while ring node n5 rose only to 0.279 V. It
 is the runt of count_exact_typical, which the reading of a ring cycle counts and the tap buffer does not.
+
+Element jitter from .noise
+--------------------------
+
+ngspice's devices are silent in transient, so the model takes the jitter of an element from .noise
+(``auroraring/noise.py``, run by the model bench). One stage of the schematic, on inverter 0 with the next
+stage and the extracted stage-to-stage wiring (3.2 fF) as its load, is biased with its output at VDD/2. The
+output noise voltage over the output impedance of an AC run gives the noise current that the stage puts into
+its node, which is white above the flicker corner (its median between 1 GHz and 10 GHz is taken). A switching
+edge integrates that current over the element delay, so sigma_t = sqrt(S_i t_d / 2) / I, with the delay and
+the current into the node at VDD/2 from a transient of a copy of the chain. The first version took the noise
+voltage at the switching point over the slew of the edge, 25 fs at tt, which is the kT/C noise of a node at
+rest and leaves out the current that charges it during the edge. The adopted estimate gives 209 fs at tt
+(0.14% of the element delay, inside the 0.13% to 0.18% of the design review's estimate) and 104 fs at
+ss_cold, and 0.63 ps of gap jitter a revolution at ss_cold from sqrt(36) elements alike. The flicker corner
+lies at 16 MHz to 100 MHz, and the flicker part is not counted. The estimate holds for the rising edge of one
+inverter, and the NANDs are taken as stages.
+
+Collapse fit with a runt
+------------------------
+
+The first model bench run at ss_cold on mismatch sample 1 stopped with a die whose collapse gap was negative.
+The race's last low phase at the tap was a runt of 144 ps that ring node n5 never carried, and the gap,
+half the last loss below the last phase, fell below zero. A last phase that the next node does not carry is
+now left out of the fit, as the reading of a ring cycle leaves it out.
+
+Samples of the tuned die taken during a search
+----------------------------------------------
+
+The first model bench kept the tuner running in automatic mode while it recorded 333,334 samples of the
+accepted configuration for the NIST tests. Each block that failed sent the tuner searching, so the record mixed
+the accepted configuration with rejected ones: a mean of 106.7 cycles and 7.9 Mb/s at ss_cold mismatch
+sample 1, and a min-entropy inflated by the mixture. The record is now taken in manual mode on the accepted
+configuration, and the bench prints how many of its blocks passed (989 of 1,302 at ss_cold sample 1).
+
+Health-test cutoffs set for more entropy than the source has
+------------------------------------------------------------
+
+The health tests were first written with cutoffs for 1.2 bits a sample (18 repeats, 278 of 512), the
+plan's estimate. The model gives 0.72 bits and 0.50 bits a sample at ss_cold on mismatch samples 1 and 2
+(``signoff sim signoff/auroraring.toml model --corner ss_cold --samples 2``), so the repetition count test
+would have failed most blocks there. The cutoffs now follow from 0.50 bits: 41 repeats and 410 of 512
+(``python3 -m auroraring.entropy cutoffs 0.50``). An attack that pins the last 53 samples of a block still
+exceeds 41 repeats, and the logic bench catches it. The sample that reaches a cutoff now fails the block
+that it closes; the first version flagged the failure only from the next sample on, so a pinned run that
+ended with its block passed.
+
+Setup path through the block sum
+--------------------------------
+
+The first flow run of the controller missed setup by 1.47 ns at the slow corner with the 5% derate. COUNT_SYNC
+leaves the falling-edge synchronizer rank half a cycle late, and the tuner added it to the block sum through
+the three-read comparison in the same cycle. The tuner now takes the sample that the sampler has registered,
+and the sampler keeps the comparison of the two earlier reads in a flop, so COUNT_SYNC passes one comparator
+before the START decision. A failed trial holds the next race back in the cycle after the sample, so no race
+starts on a rejected configuration. The flow then closed with 0.023 ns of setup slack and 0.120 ns of hold
+slack.
+
+Keywords of SystemVerilog as names
+----------------------------------
+
+``reference``, ``matches``, ``before`` and ``latest`` are reserved in SystemVerilog or in Verilator's
+parser, and names of that kind stopped Icarus or Verilator with a syntax error. They were renamed.
+
+Model counts against the transistor races
+-----------------------------------------
+
+Each seeded model bench run races one configuration to collapse on the transistors. At ss_cold the
+noiseless model ran 44 cycles where the transistors ran 42 (sample 1), and 43 where they ran 54 (sample 2),
+because the Delta that the own and previous inverter form predicts misses the race's own by up to about
+20% there, as the sample bench's checks show. The model's frequency agrees within 0.3% at every run. The
+tuning and throughput rows judge the model, in which each die is tuned on its own Delta.
