@@ -1128,6 +1128,13 @@ before the START decision. A failed trial holds the next race back in the cycle 
 starts on a rejected configuration. The flow then closed with 0.023 ns of setup slack and 0.120 ns of hold
 slack.
 
+With the health tests' cutoffs set, the flow missed setup by 0.091 ns on the path from COUNT_SYNC through the
+three-read comparison to the 32 enables of CFG, which loaded on the edge that lowered START. CFG now loads
+while the sampler waits with START low: in its idle state, or for one extra edge after a race when a new
+CFG_IN is pending in manual mode. The comparison of CFG with CFG_IN comes from registers, so the load enable
+no longer depends on COUNT_SYNC. A configuration written during a race therefore costs one CLK period before
+the next START, and the first race after ENABLE keeps its timing.
+
 Keywords of SystemVerilog as names
 ----------------------------------
 

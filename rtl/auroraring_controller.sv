@@ -31,7 +31,7 @@ module auroraring_controller (
   logic [ 8:0] window_low;
   logic [ 8:0] window_high;
   logic        window_refused;
-  logic        start_next;
+  logic        waiting;
 
   // register writes
   always_ff @(posedge clk or negedge rst_n) begin
@@ -73,9 +73,10 @@ module auroraring_controller (
       .clk         (clk),
       .rst_n       (rst_n),
       .run         (enable && !hold),
+      .pause       (manual && cfg != cfg_in),
       .count_sync  (count_sync),
       .start       (start),
-      .start_next  (start_next),
+      .waiting     (waiting),
       .cnt_rst_n   (cnt_rst_n),
       .count       (count),
       .random      (random),
@@ -93,7 +94,7 @@ module auroraring_controller (
       .window_low    (window_low),
       .window_high   (window_high),
       .racing        (start),
-      .start_next    (start_next),
+      .waiting       (waiting),
       .sample_valid  (random_valid),
       .sample        (count),
       .hold          (hold),

@@ -4,9 +4,10 @@ module auroraring_sampler (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       run,
+    input  logic       pause,
     input  logic [8:0] count_sync,
     output logic       start,
-    output logic       start_next,
+    output logic       waiting,
     output logic       cnt_rst_n,
     output logic [8:0] count,
     output logic [2:0] random,
@@ -29,6 +30,7 @@ module auroraring_sampler (
 
   state_t     state;
   state_t     state_next;
+  logic       start_next;
   logic [1:0] age;
   logic [8:0] previous;
   logic       repeated;
@@ -41,6 +43,9 @@ module auroraring_sampler (
   assign settled = run && state == RACE && age == COMPARE_AGE &&
                    count_sync == previous && repeated;
 
+  // START is low now and stays low through the next edge
+  assign waiting = state == IDLE || (state == ARM && pause);
+
   // next state
   always_comb begin
     state_next = state;
@@ -52,9 +57,12 @@ module auroraring_sampler (
         // START stays low for one more edge, so the first race runs on the
         // configuration written before the sampler was enabled
         IDLE: state_next = ARM;
+        // a new configuration is loaded here, so START waits one edge for it
         ARM: begin
-          state_next = RACE;
-          start_next = 1'b1;
+          if (!pause) begin
+            state_next = RACE;
+            start_next = 1'b1;
+          end
         end
         RACE: begin
           if (settled) begin

@@ -16,7 +16,7 @@ module auroraring_tuner #(
     input  logic [ 8:0] window_low,
     input  logic [ 8:0] window_high,
     input  logic        racing,
-    input  logic        start_next,
+    input  logic        waiting,
     input  logic        sample_valid,
     input  logic [ 8:0] sample,
     output logic        hold,
@@ -107,8 +107,9 @@ module auroraring_tuner #(
       block_ok    <= 1'b0;
       if (sample_valid) stale <= 1'b0;
 
-      // CFG moves only while START stays low, as in the first cut
-      if (manual && !start_next) cfg <= cfg_in;
+      // CFG moves only on an edge that keeps START low, so the selected
+      // inverters' rails have a whole cycle to recharge before the race
+      if (manual && waiting) cfg <= cfg_in;
 
       if (!enable) begin
         state         <= IDLE;

@@ -48,6 +48,7 @@ module sampler_test;
   int          race_pause_at[MAX_RACES];
   time         last_tap[MAX_RACES];
   int          race_index = -1;
+  int          cfg_race = 18;
   logic        tap = 1'b0;
   logic [ 8:0] counter = '0;
   logic [ 8:0] sync_first;
@@ -169,11 +170,17 @@ module sampler_test;
       @(posedge clk);
       edge_time = $time;
       #100;
+      // a configuration written during the race is loaded on this edge, and START waits one more
+      if (index == cfg_race && !start) begin
+        @(posedge clk);
+        edge_time = $time;
+        #100;
+      end
       if (!start) miss($sformatf("race %0d: START did not rise on the edge after it fell", index));
       if (random_valid) miss($sformatf("race %0d: RANDOM_VALID high for more than one cycle", index));
       $display("race %0d: %0d cycles, period %0d ps, count %0d, timeout %b", index, cycles,
                race_period_ps[index], count, dut.timeout);
-      if (cycles > 0 && cycles <= 511) begin
+      if (cycles > 0 && cycles <= 511 && index != cfg_race) begin
         overhead_ps = int'(edge_time - last_tap[index]);
         $display("race %0d: %0d ps from the last tap edge to START", index, overhead_ps);
         if (overhead_ps > worst_overhead_ps) worst_overhead_ps = overhead_ps;
@@ -288,7 +295,7 @@ module sampler_test;
     if (cfg !== 32'h1234_5678) miss($sformatf("first race runs on CFG %h", cfg));
 
     // write CFG_IN during a race
-    wait_race(18);
+    wait_race(cfg_race);
     #60000;
     if (!start) miss("race 18 is not running at the CFG_IN write");
     write_register(2'd1, 32'hcafe_0001);
@@ -296,7 +303,11 @@ module sampler_test;
     if (cfg !== 32'h1234_5678) miss("CFG changed at once on a write during a race");
     @(negedge start);
     #100;
-    if (cfg !== 32'hcafe_0001) miss("CFG not loaded when START fell");
+    if (cfg !== 32'h1234_5678) miss("CFG changed on the edge that lowered START");
+    @(posedge clk);
+    #100;
+    if (cfg !== 32'hcafe_0001) miss("CFG not loaded on the edge after START fell");
+    if (start) miss("START rose on the edge that loaded CFG");
 
     // disable during a race
     wait_race(20);
