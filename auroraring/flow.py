@@ -89,7 +89,8 @@ def main():
                 raise FlowError(f"{tool} is not installed")
         if not (flow / "Makefile").is_file():
             raise FlowError(f"no OpenROAD flow at {flow}")
-        cores = os.environ.get("NUM_CORES") or str(os.cpu_count() or 1)
+        # two threads, because CI runs the flow beside the sample runs and more threads only spin
+        cores = os.environ.get("NUM_CORES") or str(min(2, os.cpu_count() or 1))
         run(["make", "-f", str(flow / "Makefile"), f"DESIGN_CONFIG={ROOT / 'flow/config.mk'}", f"AURORARING_ROOT={ROOT}",
              f"NUM_CORES={cores}"], folder, "flow.log", 3600)
         results = folder / f"results/{PLATFORM}/{DESIGN}/base"

@@ -99,7 +99,8 @@ xwire_tap tap vss cparasitic c=0.5f
 * The extracted capacitors are plain elements that are not scaled at cap wcs or bcs, so the third race
 * adds a kit capacitor of (cap_cpara - 1) times the node's wiring as read by python3 -m auroraring.wiring.
 .param capscale=0
-.param wire0=4.49f wire1=3.2f wire2=3.2f wire3=3.2f wire4=4.863f wire5=3.2f wire6=3.2f wire7=3.2f wire8=4.699f wire9=4.437f wire10=3.2f wire11=3.2f wire12=3.2f wire13=4.888f wire14=3.2f wire15=3.2f wire16=3.2f wire17=4.692f
+vfactor cap_factor 0 {cap_cpara}
+.param wire0=4.49f wire1=3.2f wire2=3.2f wire3=3.2f wire4=4.847f wire5=3.2f wire6=3.2f wire7=3.2f wire8=4.699f wire9=4.437f wire10=3.2f wire11=3.2f wire12=3.2f wire13=4.872f wire14=3.2f wire15=3.2f wire16=3.2f wire17=4.692f
 xscale0 xcore.n0 vss cparasitic c={capscale*(1-1/cap_cpara)*wire0}
 xscale1 xcore.n1 vss cparasitic c={capscale*(1-1/cap_cpara)*wire1}
 xscale2 xcore.n2 vss cparasitic c={capscale*(1-1/cap_cpara)*wire2}
@@ -127,7 +128,7 @@ xscale17 xcore.n17 vss cparasitic c={capscale*(1-1/cap_cpara)*wire17}
 
 .control
 set num_threads=1
-save vdd xcore.n4 xcore.n17 xcore.n0 q2 start
+save vdd cap_factor xcore.n4 xcore.n17 xcore.n0 q2 start
 
 * Each race stops at the fourth count, just after the fourth tap rise, and 40 ns is a fallback
 * only. The start condition masks the counter outputs, which spike at the first step of a uic run.
@@ -142,6 +143,7 @@ meas tran nand_fall trig v(xcore.n17) val=$&half rise=1 td=0.5n targ v(xcore.n0)
 if zero_first > 0.5n and zero_last > zero_first
   let f_zero = 3/(zero_last - zero_first)/1e6
   echo "f_zero_mhz = $&f_zero"
+  set zero_mhz = $&f_zero
 else
   echo "race zero: measure failed"
 end
@@ -167,20 +169,26 @@ else
   echo "race tuned: measure failed"
 end
 
-alterparam tuned=0
-alterparam capscale=1
-reset
-delete all
-stop when v(q2) > 0.5 when v(start) > 0.9
-tran 10p 40n 0 20p uic
-let half = v(vdd)[1]/2
-meas tran scaled_first when v(xcore.n4)=$&half rise=1 td=0.5n
-meas tran scaled_last when v(xcore.n4)=$&half rise=4 td=0.5n
-if scaled_first > 0.5n and scaled_last > scaled_first
-  let f_scaled = 3/(scaled_last - scaled_first)/1e6
-  echo "f_zero_capscaled_mhz = $&f_scaled"
+* where the kit's factor is 1 the third race would repeat the first, so its figure is the first's
+let factor = v(cap_factor)[0]
+if abs(factor - 1) < 1e-6
+  echo "f_zero_capscaled_mhz = $zero_mhz"
 else
-  echo "race capscaled: measure failed"
+  alterparam tuned=0
+  alterparam capscale=1
+  reset
+  delete all
+  stop when v(q2) > 0.5 when v(start) > 0.9
+  tran 10p 40n 0 20p uic
+  let half = v(vdd)[1]/2
+  meas tran scaled_first when v(xcore.n4)=$&half rise=1 td=0.5n
+  meas tran scaled_last when v(xcore.n4)=$&half rise=4 td=0.5n
+  if scaled_first > 0.5n and scaled_last > scaled_first
+    let f_scaled = 3/(scaled_last - scaled_first)/1e6
+    echo "f_zero_capscaled_mhz = $&f_scaled"
+  else
+    echo "race capscaled: measure failed"
+  end
 end
 .endc
 

@@ -52,7 +52,8 @@ finding in this project. Results of the recorded runs follow the table.
      - serious
      - The estimate is now 1.2 to 2.2 bits per 3-bit sample, and the NIST stretch row is expected to
        be missed at the default window.
-     - Model bench (not yet built), stretch row nist_tests.
+     - Model bench (min_entropy_bits, from the .noise estimate), stretch row nist_tests. The model gives
+       0.50 and 0.72 bits a sample at ss_cold, below the estimate, and the NIST stretch row is missed.
    * - R6
      - Configurations chosen on the core deck's mismatch draws were judged on the whole-circuit deck's,
        which are different draws.
@@ -71,23 +72,26 @@ finding in this project. Results of the recorded runs follow the table.
      - A block straddling a change of configuration averages two means into the window.
      - minor
      - A change of mode or configuration restarts the block without BLOCK_OK.
-     - Logic bench (not yet built, the tuner is pending).
+     - Row logic_bench: 200 samples near 40 cycles and then a configuration near 215 must give no
+       BLOCK_OK. The planted logic fault cfg_write_keeps_block must fail it.
    * - R9
      - An attack on the last 53 samples of each block leaves the block mean in the window.
      - minor
      - The repetition count and adaptive proportion tests of NIST SP 800-90B run on every sample.
-     - Logic bench (not yet built, the tuner is pending).
+     - Row logic_bench: the last 53 samples of a block pinned at 40 must fail the block.
    * - R10
      - A window written with its low bound above its high bound made the search run forever.
      - minor
      - The bounds are registers that reset to 70 and 85. A bad window is refused with FAIL, and the
        search stops with FAIL after 500 trials.
-     - Sampler test in Icarus (refused window). Search limit: logic bench, not yet built.
+     - Sampler test in Icarus (refused window), row logic_bench (refused window and FAIL after exactly
+       500 trials on a window of 2 to 3 cycles).
    * - R11
      - Three idle inverters per stage switched on every edge, about 25 pJ/bit.
      - minor
      - Steering the input (R1) removes that charge. About 9 pJ/bit for the ring.
-     - Stretch row energy_per_bit (model bench, not yet built).
+     - Stretch row energy_per_bit (model bench). The power-gated stage gives about 25 pJ/bit to 32 pJ/bit
+       at tt, above the stretch limit.
    * - R12
      - Twenty whole-circuit races could fill the 30 minutes of CI on 8 cores.
      - minor
@@ -202,7 +206,8 @@ sample bench). Findings F1 to F10 concern the first cut and G1 to G5 the revised
      - Health-test cutoffs set for the steered stage's entropy would raise ALERT on most blocks.
      - serious
      - The min-entropy comes from .noise on the real node, and the cutoffs follow from it.
-     - Model and logic benches, not yet built.
+     - Model bench (min_entropy_bits) and the cutoffs in rtl/auroraring_health.sv, set from its least
+       figure at ss_cold (0.50 bits: 41 repeats, 410 of 512). Row logic_bench.
    * - G3
      - At 1 ps of element sigma a random configuration hits the window about once in 100,000 trials.
      - serious
@@ -218,7 +223,7 @@ sample bench). Findings F1 to F10 concern the first cut and G1 to G5 the revised
      - Headers of 18 um and footers of 12 um for 64 inverters exceed the core area.
      - minor
      - Headers and footers at four times the inverter width.
-     - Core area figure, not yet built (the core is not drawn yet).
+     - Core area figure auroraring_core.area_um2, 4,776 um2 on the folded core (H5).
 
 Review of the drawn core
 ------------------------

@@ -682,7 +682,7 @@ def test_best_checked_takes_the_measured_sign_and_the_nearest_race():
 
 
 def test_best_checked_prefers_a_longer_race_outside_the_window():
-    checked = [{"config": 1, "delta": -9e-12, "cycles": 32.5}, {"config": 2, "delta": -9e-12, "cycles": 67.5},
+    checked = [{"config": 1, "delta": -9e-12, "cycles": 29.5}, {"config": 2, "delta": -9e-12, "cycles": 67.5},
                {"config": 3, "delta": -9e-12, "cycles": 199.7}]
     assert sample.best_checked(checked, -1)["config"] == 2
     assert sample.best_checked(checked[::-1], -1)["config"] == 2
