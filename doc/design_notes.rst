@@ -1111,9 +1111,11 @@ Health-test cutoffs set for more entropy than the source has
 The health tests were first written with cutoffs for 1.2 bits a sample (18 repeats, 278 of 512), the
 plan's estimate. The model gives 0.72 bits and 0.50 bits a sample at ss_cold on mismatch samples 1 and 2
 (``signoff sim signoff/auroraring.toml model --corner ss_cold --samples 2``), so the repetition count test
-would have failed most blocks there. The cutoffs now follow from 0.50 bits: 41 repeats and 410 of 512
-(``python3 -m auroraring.entropy cutoffs 0.50``). An attack that pins the last 53 samples of a block still
-exceeds 41 repeats, and the logic bench catches it. The sample that reaches a cutoff now fails the block
+would have failed most blocks there. The cutoffs were set from 0.50 bits (41 repeats, 410 of 512), and the
+CI run of commit e577de9 then gave 0.41 bits and 0.57 bits, because the tuner landed on other
+configurations (means of 71.2 and 73.7 cycles, where the spread of the count is smaller). The cutoffs now
+follow from 0.40 bits: 51 repeats and 433 of 512 (``python3 -m auroraring.entropy cutoffs 0.40``). An attack
+that pins the last 53 samples of a block still exceeds 51 repeats, and the logic bench catches it. The sample that reaches a cutoff now fails the block
 that it closes; the first version flagged the failure only from the next sample on, so a pinned run that
 ended with its block passed.
 

@@ -53,7 +53,7 @@ finding in this project. Results of the recorded runs follow the table.
      - The estimate is now 1.2 to 2.2 bits per 3-bit sample, and the NIST stretch row is expected to
        be missed at the default window.
      - Model bench (min_entropy_bits, from the .noise estimate), stretch row nist_tests. The model gives
-       0.50 and 0.72 bits a sample at ss_cold, below the estimate, and the NIST stretch row is missed.
+       0.41 bits to 0.72 bits a sample at ss_cold, below the estimate, and the NIST stretch row is missed.
    * - R6
      - Configurations chosen on the core deck's mismatch draws were judged on the whole-circuit deck's,
        which are different draws.
@@ -207,7 +207,7 @@ sample bench). Findings F1 to F10 concern the first cut and G1 to G5 the revised
      - serious
      - The min-entropy comes from .noise on the real node, and the cutoffs follow from it.
      - Model bench (min_entropy_bits) and the cutoffs in rtl/auroraring_health.sv, set from its least
-       figure at ss_cold (0.50 bits: 41 repeats, 410 of 512). Row logic_bench.
+       figure at ss_cold (0.40 bits: 51 repeats, 433 of 512). Row logic_bench.
    * - G3
      - At 1 ps of element sigma a random configuration hits the window about once in 100,000 trials.
      - serious

@@ -1,13 +1,13 @@
 `timescale 1ns / 1ps
 
 // Repetition count and adaptive proportion tests of NIST SP 800-90B, Section
-// 4.4, on the 3-bit samples. The cutoffs follow from 0.50 bits a sample, the
-// least min-entropy that the model gives at ss_cold, the corner of least
-// noise (python3 -m auroraring.entropy cutoffs 0.50). Cutoffs set for more
-// entropy than the source has would fail most blocks.
+// 4.4, on the 3-bit samples. The cutoffs follow from 0.40 bits a sample,
+// below the least min-entropy that the model gives at ss_cold, the corner of
+// least noise (python3 -m auroraring.entropy cutoffs 0.40). Cutoffs set for
+// more entropy than the source has would fail most blocks.
 module auroraring_health #(
-    parameter int REPETITION_CUTOFF = 41,
-    parameter int PROPORTION_CUTOFF = 410,
+    parameter int REPETITION_CUTOFF = 51,
+    parameter int PROPORTION_CUTOFF = 433,
     parameter int PROPORTION_WINDOW = 512
 ) (
     input  logic       clk,

@@ -4,8 +4,8 @@ module auroraring_tuner #(
     parameter int          BLOCK = 256,
     parameter int          TRIALS = 500,
     parameter logic [31:0] SEED = 32'h2545_f491,
-    parameter int          REPETITION_CUTOFF = 41,
-    parameter int          PROPORTION_CUTOFF = 410
+    parameter int          REPETITION_CUTOFF = 51,
+    parameter int          PROPORTION_CUTOFF = 433
 ) (
     input  logic        clk,
     input  logic        rst_n,
