@@ -59,8 +59,9 @@ def counts(folder, target):
     untuned = np.loadtxt(folder / "dies/own.untuned", dtype=int, ndmin=1)
     tuned = np.loadtxt(folder / "dies/own.samples", dtype=int, ndmin=1)
     figure, axes = plt.subplots(figsize=SIZE)
-    top = int(max(untuned.max(), tuned.max())) + 2
-    bins = np.arange(0, top + 1)
+    low = int(min(untuned.min(), tuned.min(), 70)) - 3
+    top = int(max(untuned.max(), tuned.max(), 85)) + 3
+    bins = np.arange(low, top + 1)
     axes.hist(untuned, bins=bins, color="#a0a0a0", label=f"all-zero configuration, {len(untuned)} samples")
     axes.hist(tuned[:4096], bins=bins, color="#4a78b0", alpha=0.8, label="tuned, first 4,096 samples")
     axes.axvspan(70, 85, color="#40a040", alpha=0.15, label="window, 70 to 85")
