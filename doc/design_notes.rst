@@ -1115,7 +1115,13 @@ would have failed most blocks there. The cutoffs were set from 0.50 bits (41 rep
 CI run of commit e577de9 then gave 0.41 bits and 0.57 bits, because the tuner landed on other
 configurations (means of 71.2 and 73.7 cycles, where the spread of the count is smaller). The cutoffs now
 follow from 0.40 bits: 51 repeats and 433 of 512 (``python3 -m auroraring.entropy cutoffs 0.40``). An attack
-that pins the last 53 samples of a block still exceeds 51 repeats, and the logic bench catches it. The sample that reaches a cutoff now fails the block
+that pins the last 53 samples of a block still exceeds 51 repeats, and the logic bench catches it. The CI run
+of commit 7d17273, with these cutoffs, gave 0.35 bits and 0.33 bits at tuned means of 77.0 and 71.9 cycles,
+and all 1,302 blocks of each record passed. The figure moves with the configuration that the tuner lands on,
+and it lies below the cutoffs' 0.40 bits. Cutoffs for 0.33 bits (62 repeats) would let the 53-sample lock
+through, because at that entropy the repetition count test needs more samples than the attack spans. The
+cutoffs are kept, and the gap stands in signoff/pending as health-test-cutoffs. A wider window, which raises
+the spread of the count as n^1.5, is the way to more entropy a sample. The sample that reaches a cutoff now fails the block
 that it closes; the first version flagged the failure only from the next sample on, so a pinned run that
 ended with its block passed.
 

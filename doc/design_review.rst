@@ -212,8 +212,8 @@ sample bench). Findings F1 to F10 concern the first cut and G1 to G5 the revised
      - At 1 ps of element sigma a random configuration hits the window about once in 100,000 trials.
      - serious
      - Budget 2.5 ps to 5 ps at ss_cold, checked on both mismatch samples before the sizes are frozen.
-     - Element sigma printed by the sample bench (run below). Both samples at ss_cold are above the
-       budget on the extracted core (5.48 ps and 5.15 ps), listed as element-sigma-budget.
+     - Element sigma printed by the sample bench. On the folded core both samples at ss_cold give
+       3.69 ps and 3.65 ps, inside the budget of 2.5 ps or more that H6 set (CI run of commit 7d17273).
    * - G4
      - Nothing showed tt out of reach.
      - minor
@@ -312,6 +312,14 @@ budgets, characterisation). Findings H1 to H11 concern that core and the revisio
      - The race bench prints f_zero_capscaled_mhz with the kit's factor carried on the extracted ring node
        wiring, 296.8 MHz at ss_cold and 309.4 MHz at ss_hot against 299.4 MHz and 312.0 MHz unscaled.
      - Race bench; a 'tool:' row in signoff/pending.
+
+The CI run of commit 7d17273 (``.ci/run`` on a clean clone with an empty HOME, 8 cores) covers H1 to H4, H6
+and H10 on the folded core. Its ten sample runs counted every race exactly (34 to 44 cycles, one narrowing
+high and one narrowing low tap phase a sample) and took 853 s to 1,312 s of CPU each, 175 CPU-minutes in all
+against 446 in the CI run of commit a994ea3. The whole run took 36.7 minutes and 272.5 CPU-minutes. The
+prediction of Delta from the own and previous inverter form missed the checks by 1.0 ps to 1.8 ps rms at
+tt and at the fast corners, 2.0 ps and 2.9 ps at ss_hot, and 2.5 ps and 3.7 ps at ss_cold, where the 3 ps aim
+is missed on mismatch sample 2. No sample needed a second check run.
 
 Recorded runs
 -------------

@@ -34,7 +34,57 @@ image below.
 
 ## Results
 
-RESULTS
+Every figure below comes from the CI run of commit 7d17273 ("run F": `.ci/run` on a clean clone with an empty
+HOME, which runs `signoff run` on signoff/auroraring.toml and signoff/core.toml side by side on 8 cores),
+unless its row names another command. The whole-circuit benches simulate the extracted core (capacitance
+only) with the counter and synchronizer schematics. Every simulation uses the trapezoidal method with reltol
+1e-4, and the sample bench adds `set xtrtol=7` and a 50 ps maximum step in every run. Mismatch samples are
+signoff's seeds 1 and 2 (1 to 30 for the skew). Model figures come from the real-number model with its
+parameters measured at the same corner and sample. A figure that misses its limit is listed in
+signoff/pending with its reason.
+
+| Figure | Limit | Result | Source |
+|---|---|---|---|
+| Ring node frequency, all-zero configuration | 500 MHz or more | 509.0 MHz (tt), 300.1 MHz (ss_cold), 312.7 MHz (ss_hot), 791.6 MHz (ff_cold), 738.9 MHz (ff_hot); unmet at ss_cold and ss_hot, out of reach | race bench, extracted core, nominal devices |
+| Same, with the kit's wiring factor on the ring nodes | | 297.5 MHz (ss_cold), 310.1 MHz (ss_hot) | race bench, f_zero_capscaled_mhz |
+| Ring node frequency, tuned configuration | 500 MHz or more | 510.6 MHz and 508.4 MHz (tt, samples 1 and 2), on a stand-in configuration | race bench, extracted core |
+| COUNT against the ring cycles | 0 cycles | exact in all 20 races (five corners, samples 1 and 2), under the reading of a cycle as a tap rise that ring node n5 answers | sample bench, whole circuit |
+| Race length of the COUNT races | 30 to 100 cycles | 34 to 44 cycles, each sample one race narrowing the high tap phase and one the low | sample bench |
+| Reset plus readout overhead | 30 ns or less | 26.2 ns to 27.8 ns (the larger of the measured one and the 255-to-256 settling, one CLK period and the capture-to-START delay) | sample bench |
+| Injection skew, whole circuit | 5 ps or less | worst 3.31 ps (ss_cold), 2.53 ps (ss_hot), 1.28 ps (tt), 0.80 ps (ff_cold), 0.77 ps (ff_hot) | skew bench, extracted core, 30 samples a corner |
+| Injection skew, core alone | 5 ps or less | worst 2.83 ps (ss_cold), 2.10 ps (ss_hot), 1.11 ps (tt), 0.63 ps (ff_cold), 0.71 ps (ff_hot) | signoff/core.toml, 30 samples a corner |
+| Supply current while racing, tt | 1 mA or less | 705.4 uA | current bench, nominal devices |
+| DRC, LVS of the core | clean, match | 0 errors, match; SIGNOFF PASS for signoff/core.toml | signoff/core.toml |
+| Ring node wiring, worst node | 5 fF or less (row of the project's own) | 4.87 fF (dummy node n13), 3.20 fF stage to stage | signoff/core.toml, wiring bench |
+| Core area, ring and injector | 4,800 um2 budget | 4,776 um2 (162.45 um by 29.40 um) | `make core` |
+| Model against transistor ring frequency | 3% or less | 0.12% (tt), 0.16% (ss_cold), 0.13% (ss_hot), 0.20% (ff_cold), 0.27% (ff_hot) | model bench, nominal devices |
+| Raw throughput, 3 bits a sample, ss_cold | 8 Mb/s or more | 10.89 Mb/s and 11.53 Mb/s at tuned means of 77.0 and 71.9 cycles | model bench, samples 1 and 2 |
+| Tuning within 500 trials, 100 dies, ss_cold | 95% or more | 100% on both samples, median 9 trials, 95th percentile 28 and 50; no misses | model bench, samples 1 and 2 |
+| NIST frequency, runs and approximate entropy on 1 Mbit (stretch) | P-value 0.01 or more | P-values below 1e-6 on both samples, missed (the stretch row is expected to be missed at the default window) | model bench, ss_cold |
+| Energy per raw bit, tt (stretch) | 20 pJ/bit or less | 42.9 pJ/bit, missed (22.2 pJ/bit and 26.6 pJ/bit at ss_cold on the tuned dies) | model bench, nominal devices, at a mean of 77.5 cycles |
+| Min-entropy per 3-bit sample | | 0.35 bits and 0.33 bits (samples 1 and 2); a jitter estimate of 104 fs an element at ss_cold, 0.63 ps of gap jitter a revolution | model bench, ss_cold, most common value estimate on the jitter estimate from .noise |
+| Mean count before and after tuning | | 87.2 and 184.1 cycles in the all-zero configuration before tuning, 77.0 and 71.9 after | model bench, ss_cold |
+| Logic bench failures | 0 | 0 of 6 cases | logic bench around the model (Verilator) |
+| Outputs unknown after reset | 0 | 0 | logic bench (reset test, Icarus) |
+| Controller flow: violations, setup and hold slack | 0, not negative | 0 violations, setup slack 0.172 ns, hold slack 0.118 ns | flow bench, slow and fast corners, 5% derate |
+| Counter held at 511 for 40 ns, running and stopped | 0 failed checks | 0 at every corner | saturate bench (row of the project's own) |
+| Count held with the tap stopped for 40 ns | 0 errors | 0 at every corner | pulse bench (row of the project's own) |
+| Planted faults | each fails its row | ring turn via left out fails LVS, NAND B drawn weak fails injection_skew_core, two-read stop rule fails the stop-rule test, CFG_IN write that keeps the block fails logic_bench | faults of both configurations |
+| Element sigma(t_f - t_r), stage inverters | 2.5 ps or more at ss_cold | 3.69 ps and 3.65 ps (ss_cold), 3.60 ps and 3.39 ps (ss_hot), 2.34 ps and 2.18 ps (tt) | sample bench characterisation |
+| Prediction of Delta against the checks, rms | 3 ps aim | 1.3 ps to 1.4 ps (tt), 2.5 ps and 3.7 ps (ss_cold), 2.9 ps and 2.0 ps (ss_hot), 1.0 ps to 1.8 ps (ff corners) | sample bench |
+| Runt thresholds, stage 5 against tap buffer and counter | 40 mV gap | worst gap 26.6 mV (ff_hot, high phase) | `make runt`, five corners, both phases |
+| Shortest tap phase counted | 2 element delays / 1.3 | 357.1 ps high and 377.0 ps low against 373.7 ps (ss_hot), 130.9 ps and 145.0 ps against 145.0 ps (ff_cold) | `make pulse` |
+| Stop rule, races cut short | 0 | 0 of 8,000 (four revolution periods); the two-read rule cuts 6,787 | `make test` |
+| Synchronizer | | flop time constant 266 ps at ss_cold; two-rank chain 3.3 s between failures of continuous racing there | `make synchronizer` |
+| CI | 60 min and 300 CPU-minutes | 36.7 minutes and 272.5 CPU-minutes on 8 cores (the ten sample runs 853 s to 1,312 s each, 175 CPU-minutes); SIGNOFF OPEN for signoff/auroraring.toml, SIGNOFF PASS for signoff/core.toml | `.ci/run` |
+
+The ring-frequency row is unmet at ss_cold and ss_hot. No 4:1 transmission-gate stage reaches 500 MHz at the
+slow corners in this kit, and four attempts are recorded in the design notes ('Ring frequency attempts').
+The folded tile meets 500 MHz at tt on the extracted core and keeps the ring above the 245 MHz that the
+throughput row needs at ss_cold at a mean of 85. The model's min-entropy per sample came out below the 0.40
+bits that the health tests' cutoffs follow from, and that is listed with the other open items in
+signoff/pending. The two stretch rows are printed and missed.
+
 
 ## Use
 
