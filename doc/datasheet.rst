@@ -109,12 +109,63 @@ ff_hot   ff       1.32 V  120 C        bcs
 Results
 -------
 
-RESULTS
+Every figure comes from the CI run of commit 7d17273 (``.ci/run``, which runs ``signoff run`` on both
+sign-off configurations) unless its row names another command. Transistor figures simulate the extracted
+core with the counter and synchronizer schematics, nominal devices unless mismatch samples are named. Model
+figures come from the real-number model whose parameters the model bench measured at the same corner and
+sample.
+
+=================================================  ================  ==================================================  ==========
+Figure                                             Limit             Result                                              Netlist
+=================================================  ================  ==================================================  ==========
+Ring node frequency, all-zero configuration        500 MHz or more   509.0 (tt), 300.1 (ss_cold), 312.7 (ss_hot),        extracted
+                                                                     791.6 (ff_cold), 738.9 MHz (ff_hot)
+Same, kit wiring factor on the ring nodes                            297.5 (ss_cold), 310.1 MHz (ss_hot)                 extracted
+Ring node frequency, tuned configuration           500 MHz or more   510.6 and 508.4 MHz (tt, samples 1 and 2,           extracted
+                                                                     stand-in configuration)
+COUNT against the ring cycles                      0 cycles          0 in 20 races, every corner, samples 1 and 2        extracted
+Race length of those races                         30 to 100         34 to 44 cycles                                     extracted
+Reset plus readout overhead                        30 ns or less     26.2 ns to 27.8 ns                                  extracted
+Injection skew, 30 samples a corner                5 ps or less      3.31 ps worst (ss_cold)                             extracted
+Injection skew, core alone                         5 ps or less      2.83 ps worst (ss_cold)                             extracted
+Supply current while racing, tt                    1 mA or less      705.4 uA                                            extracted
+Ring node wiring, worst node                       5 fF or less      4.87 fF                                             extracted
+Model against transistor ring frequency            3% or less        0.27% worst (ff_hot)                                model
+Raw throughput, 3 bits a sample, ss_cold           8 Mb/s or more    10.89 and 11.53 Mb/s                                model
+Tuning within 500 trials, 100 dies, ss_cold        95% or more       100% on both samples                                model
+NIST tests on 1 Mbit, ss_cold (stretch)            P 0.01 or more    below 1e-6, missed                                  model
+Energy per raw bit, tt (stretch)                   20 pJ/bit         42.9 pJ/bit, missed                                 model
+Min-entropy per 3-bit sample, ss_cold                                0.35 and 0.33 bits (estimate from .noise)           model
+Mean count before and after tuning, ss_cold                          87.2 and 184.1, then 77.0 and 71.9 cycles           model
+Controller flow, slow and fast, 5% derate          no violation      0 violations, setup 0.172 ns, hold 0.118 ns         routed
+Logic bench around the model                       0 failures        0 of 6 cases                                        RTL
+Outputs unknown after reset                        0                 0                                                   RTL
+Core area, ring and injector                       4,800 um2         4,776 um2                                           layout
+=================================================  ================  ==================================================  ==========
+
+Outside CI, ``make runt`` puts the runt thresholds of the tap buffer and counter within 26.6 mV of stage 5's
+at every corner and for both phases, ``make pulse`` counts tap phases down to 357 ps (high) and 377 ps (low)
+at ss_hot, and ``make synchronizer`` gives the two-rank chain 3.3 s between failures of continuous racing at
+ss_cold, where a failure changes no published count.
 
 Open rows
 ---------
 
-OPEN
+The rows below are open, each with its reason in signoff/pending.
+
+=========================  ============================================================================
+Item                       Reason
+=========================  ============================================================================
+ring_frequency_zero        300.1 MHz at ss_cold and 312.7 MHz at ss_hot, out of reach for a 4:1
+                           transmission-gate stage in this kit; four attempts recorded
+race-tuned-configuration   the race bench's tuned configuration is a stand-in until the tuner picks one
+                           on a model die of the race bench's own netlist
+fault-circuit-model        the planted circuit fault that must move a model figure is not built yet
+extracted-wiring-corners   signoff simulates the extracted capacitors unscaled at the capacitor corners;
+                           the race bench prints the scaled ring beside
+health-test-cutoffs        the model's min-entropy at ss_cold (0.33 to 0.35 bits) lies below the 0.40
+                           bits that the cutoffs follow from
+=========================  ============================================================================
 
 Plots
 -----
@@ -122,4 +173,17 @@ Plots
 The plots are written by ``python3 doc/plots.py RUN`` (``make datasheet``) from the sign-off run named with
 each.
 
-PLOTS
+.. image:: ring_frequency.png
+
+Ring node frequency of the all-zero configuration at every corner (race bench, extracted core, nominal
+devices, CI run of commit 7d17273).
+
+.. image:: counts.png
+
+Counts of the model die of ss_cold mismatch sample 1 before and after tuning (model bench, CI run of commit
+7d17273).
+
+.. image:: tuning_trials.png
+
+Trials that the tuner took on each of 100 model dies drawn from the scatter of ss_cold mismatch sample 1
+(model bench, CI run of commit 7d17273).

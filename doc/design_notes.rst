@@ -179,7 +179,7 @@ Attempt (MHz)                                          tt      ss_cold  ss_hot  
 1, steered stage (first cut)                           389.3   223.4    237.5   611.9    584.0
 2, power-gated stage at the architecture's sizes       429.2   250.1    262.7   668.5    625.7
 3, adopted sizes, shared diffusion, stiff selects      485.2   286.8    301.4   748.1    697.7
-4, folded tile, extracted core                        507.8   299.4    312.0   789.7    737.2
+4, folded tile, extracted core                         507.8   299.4    312.0   789.7    737.2
 =====================================================  ======  =======  ======  =======  ======
 
 At tt, headers and footers at six times the inverter width gave 498.0 MHz and at eight times 503.2 MHz
