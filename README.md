@@ -34,7 +34,7 @@ image below.
 
 ## Results
 
-Every figure below comes from the CI run of commit 7d17273 ("run F": `.ci/run` on a clean clone with an empty
+Every figure below comes from the CI run of commit 7d17273 (`.ci/run` on a clean clone with an empty
 HOME, which runs `signoff run` on signoff/auroraring.toml and signoff/core.toml side by side on 8 cores),
 unless its row names another command. The whole-circuit benches simulate the extracted core (capacitance
 only) with the counter and synchronizer schematics. Every simulation uses the trapezoidal method with reltol
