@@ -44,8 +44,8 @@ AIM_GAP_ELEMENTS = 4.2
 PICKS_PER_SIGN = 2
 
 # Revolution periods used only to lay out the characterisation races, from the race bench on the folded
-# extracted core, nominal devices, with 3% added for mismatch. A run whose races end up with too few
-# revolutions fails.
+# extracted core, nominal devices, with 3% added for mismatch. A race that ends up with too few revolutions
+# is run again from the revolution it measured.
 REVOLUTION_ESTIMATE = {"tt": 2.03e-9, "ss_cold": 3.44e-9, "ss_hot": 3.30e-9, "ff_cold": 1.30e-9, "ff_hot": 1.40e-9}
 REVOLUTION_DEFAULT = 3.5e-9
 
@@ -893,10 +893,34 @@ def core_race(setting, name, config, revolutions, revolution):
     return table, race_spans(table, setting.vdd, 1, START_NODE[CORE])[0]
 
 
+def measured_revolution(table, vdd, start, stop):
+    """Median spacing of the tap node's rises in a race: edge B rises there once a revolution."""
+    tap = column(table, ring_nodes(CORE)[4])
+    rises = waveform.crossings(table["time"], tap, vdd / 2, +1)
+    rises = rises[(rises > start) & (rises < stop)]
+    if len(rises) < 2:
+        raise BenchError("a characterisation race holds fewer than two tap rises, so its revolution is unknown")
+    return float(np.median(np.diff(rises)))
+
+
 def characterise_race(setting, name, config):
-    # both edges end their last revolution about the launch delay after it
-    table, (start, stop) = core_race(setting, name, config, CHARACTERISE_REVOLUTIONS + 0.4, setting.revolution_estimate)
-    return race_delays(table, CORE, setting.vdd, start, stop, name)
+    """One characterisation race laid out from the corner's revolution estimate. A ring slower than the estimate
+    leaves too few revolutions in the race, and the race is run once more, laid out from the revolution that it
+    measured with 5% added; any other failure fails the bench."""
+    revolution = setting.revolution_estimate
+    for attempt in (1, 2):
+        run = name if attempt == 1 else f"{name}_longer"
+        # both edges end their last revolution about the launch delay after it
+        table, (start, stop) = core_race(setting, run, config, CHARACTERISE_REVOLUTIONS + 0.4, revolution)
+        try:
+            return race_delays(table, CORE, setting.vdd, start, stop, run)
+        except BenchError:
+            measured = measured_revolution(table, setting.vdd, start, stop)
+            if attempt == 2 or measured <= revolution:
+                raise
+            print(f"# {name}: a revolution of {measured * 1e9:.3f} ns against the estimate of {revolution * 1e9:.3f} ns, "
+                  f"run again", flush=True)
+            revolution = measured * 1.05
 
 
 def characterise(setting, settle_call=None):

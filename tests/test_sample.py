@@ -229,6 +229,57 @@ def test_revolution_delays_need_the_revolutions():
         sample.revolution_delays(time, nodes[:17], VDD, 1e-9, 2)
 
 
+def characterisation_stub(calls, fall, rise):
+    """core_race on synthetic waveforms: the race holds the whole revolutions that its time allows."""
+    period = float(np.sum(fall + rise) / 2)
+
+    def core_race(setting, name, config, revolutions, revolution):
+        calls.append((name, revolution))
+        whole = max(1, int(revolutions * revolution / period))
+        time, nodes = ring_run([(fall, rise)] * whole)
+        table = {"time": time, **{f"v({node})": volts for node, volts in zip(sample.ring_nodes(sample.CORE), nodes)}}
+        return table, (1e-9, time[-1])
+    return core_race
+
+
+class Slow:
+    vdd = VDD
+    revolution_estimate = 1.2e-9
+
+
+def test_a_ring_slower_than_the_estimate_is_raced_again(monkeypatch):
+    fall, rise = np.full(RING, 80e-12), np.full(RING, 95e-12)
+    calls = []
+    monkeypatch.setattr(sample, "core_race", characterisation_stub(calls, fall, rise))
+    found_fall, found_rise = sample.characterise_race(Slow(), "characterise1", 0)
+    assert [name for name, _ in calls] == ["characterise1", "characterise1_longer"]
+    assert calls[1][1] == pytest.approx(1.05 * 18 * 87.5e-12, rel=0.01)
+    assert np.max(np.abs(found_fall - fall)) < 0.05e-12
+    assert np.max(np.abs(found_rise - rise)) < 0.05e-12
+
+
+def test_a_ring_that_fits_its_estimate_is_raced_once(monkeypatch):
+    fall, rise = np.full(RING, 60e-12), np.full(RING, 70e-12)
+    calls = []
+    monkeypatch.setattr(sample, "core_race", characterisation_stub(calls, fall, rise))
+    sample.characterise_race(Slow(), "characterise1", 0)
+    assert [name for name, _ in calls] == ["characterise1"]
+
+
+def test_a_race_that_fails_at_its_measured_revolution_fails(monkeypatch):
+    fall, rise = np.full(RING, 80e-12), np.full(RING, 95e-12)
+    calls = []
+    stub = characterisation_stub(calls, fall, rise)
+
+    def too_short(setting, name, config, revolutions, revolution):
+        # two whole revolutions, however long the race is laid out
+        return stub(setting, name, config, 2.01, 18 * 87.5e-12)
+    monkeypatch.setattr(sample, "core_race", too_short)
+    with pytest.raises(sample.BenchError):
+        sample.characterise_race(Slow(), "characterise1", 0)
+    assert len(calls) == 2
+
+
 # prediction
 
 def test_prediction_of_a_matched_ring_never_collapses():
