@@ -6,7 +6,7 @@ PYTHON ?= python3
 RTL := $(wildcard rtl/*.sv)
 COSIM := build/rtl/auroraring_cosim.vvp
 
-.PHONY: all rtl test typ corners gds core stage floor pulse synchronizer crossings runt rules model tune flow datasheet signoff clean
+.PHONY: all rtl test typ corners gds core stage floor pulse synchronizer crossings runt rules model tune tuned flow datasheet signoff clean
 
 all: rtl
 
@@ -79,6 +79,12 @@ CORNER ?= ss_cold
 tune: rtl gds
 	DIES=$(DIES) signoff sim $(CONFIG) model --corner $(CORNER) --samples 2 -j $(JOBS) --out build/tune
 	grep -h "^# tuning" build/tune/spec/model/*/command.log
+
+# the race bench's tuned configurations: the tuner's pick for the model bench's own die at ss_cold on each
+# mismatch sample, written to tests/cases/race_tuned.txt with the core's draws in that run
+tuned: rtl gds
+	-signoff sim $(CONFIG) model --corner ss_cold --samples 2 -j $(JOBS) --out build/tuned
+	$(PYTHON) -m auroraring.picks build/tuned/spec/model tests/cases/race_tuned.txt
 
 # the controller through the stock OpenROAD flow
 flow:

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import entropy, model, nist, noise, sample, waveform, wiring
+from . import entropy, model, nist, noise, picks, sample, waveform, wiring
 from .sample import BenchError, MeasureError
 
 DIES = 100
@@ -228,6 +228,16 @@ def main():
         return
     if not own_run["accepted"]:
         raise BenchError("the tuner found no configuration for the bench's own die")
+    path = setting.root / picks.FILE
+    committed = picks.read(path).get(setting.seed) if path.is_file() else None
+    if committed is None:
+        print(f"# race bench: no pick for sample {setting.seed} is committed in {picks.FILE}")
+    else:
+        drawn = tuple(value for _, value in setting.draws[sample.CORE])
+        differs = committed.config != own_run["config"] or committed.draws != drawn
+        print(f"# race bench: committed pick 0x{committed.config:08x}, this run's 0x{own_run['config']:08x}, core draws "
+              f"{'equal' if committed.draws == drawn else 'different'}")
+        print(f"race_pick_differs = {int(differs)}")
 
     # dies drawn from this sample's own scatter
     nominal, own_covariance, previous_covariance = model.spread(own)

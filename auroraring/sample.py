@@ -906,7 +906,8 @@ def measured_revolution(table, vdd, start, stop):
 def characterise_race(setting, name, config):
     """One characterisation race laid out from the corner's revolution estimate. A ring slower than the estimate
     leaves too few revolutions in the race, and the race is run once more, laid out from the revolution that it
-    measured with 5% added; any other failure fails the bench."""
+    measured with 5% added, which also lays out the races that start after it; any other failure fails the
+    bench."""
     revolution = setting.revolution_estimate
     for attempt in (1, 2):
         run = name if attempt == 1 else f"{name}_longer"
@@ -921,6 +922,7 @@ def characterise_race(setting, name, config):
             print(f"# {name}: a revolution of {measured * 1e9:.3f} ns against the estimate of {revolution * 1e9:.3f} ns, "
                   f"run again", flush=True)
             revolution = measured * 1.05
+            setting.revolution_estimate = max(setting.revolution_estimate, revolution)
 
 
 def characterise(setting, settle_call=None):

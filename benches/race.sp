@@ -1,8 +1,13 @@
 ring frequency, two edges racing, all-zero and tuned configurations
 
-.include ../cells/auroraring_core.spice
-.include ../cells/auroraring_counter.spice
-.include ../tests/cases/cfg_tuned_stand_in.spice
+* python3 -m auroraring.race runs this deck in its run folder, where race_setting.spice holds the corner's
+* models, the netlist, the kit's cells and the tuned configuration cfg_tuned0 to cfg_tuned31 of this sample.
+.include race_setting.spice
+
+* core first, so that the kit draws its mismatch as in the model bench, then the counter on its tap
+xcore start cfg0 cfg1 cfg2 cfg3 cfg4 cfg5 cfg6 cfg7 cfg8 cfg9 cfg10 cfg11 cfg12 cfg13 cfg14 cfg15 cfg16 cfg17 cfg18 cfg19 cfg20 cfg21 cfg22 cfg23 cfg24 cfg25 cfg26 cfg27 cfg28 cfg29 cfg30 cfg31 tap vdd vss auroraring_core
+xcount tap cnt_rst_n q0 q1 q2 q3 q4 q5 q6 q7 q8 vdd vss auroraring_counter
+xwire_tap tap vss cparasitic c=0.5f
 
 * 0 for the all-zero configuration, 1 for the tuned one
 .param tuned=0
@@ -90,11 +95,6 @@ xrcfg30 cfg_src30 cfg30 vss rppd w=0.5u l=2u
 vcfg31 cfg_src31 0 {tuned*cfg_tuned31*vdd}
 xrcfg31 cfg_src31 cfg31 vss rppd w=0.5u l=2u
 
-* core, its tap loaded by the counter
-xcore start cfg0 cfg1 cfg2 cfg3 cfg4 cfg5 cfg6 cfg7 cfg8 cfg9 cfg10 cfg11 cfg12 cfg13 cfg14 cfg15 cfg16 cfg17 cfg18 cfg19 cfg20 cfg21 cfg22 cfg23 cfg24 cfg25 cfg26 cfg27 cfg28 cfg29 cfg30 cfg31 tap vdd vss auroraring_core
-xcount tap cnt_rst_n q0 q1 q2 q3 q4 q5 q6 q7 q8 vdd vss auroraring_counter
-xwire_tap tap vss cparasitic c=0.5f
-
 * the kit's wiring factor of the corner on each ring node's extracted wiring, third race only
 * The extracted capacitors are plain elements that are not scaled at cap wcs or bcs, so the third race
 * adds a kit capacitor of (cap_cpara - 1) times the node's wiring as read by python3 -m auroraring.wiring.
@@ -128,6 +128,7 @@ xscale17 xcore.n17 vss cparasitic c={capscale*(1-1/cap_cpara)*wire17}
 
 .control
 set num_threads=1
+* the mismatch draws of the core's end devices
 save vdd cap_factor xcore.n4 xcore.n17 xcore.n0 q2 start
 
 * Each race stops at the fourth count, just after the fourth tap rise, and 40 ns is a fallback

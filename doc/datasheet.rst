@@ -90,8 +90,11 @@ on the old configuration is left out. A consumer keeps the samples of a block an
 BLOCK_OK closes that block.
 
 The repetition count and adaptive proportion tests of NIST SP 800-90B (Section 4.4) run on every 3-bit
-sample, with a false-alarm probability of 2^-20 each. Their cutoffs follow from the min-entropy per sample
-that the model gives at ss_cold, the corner of least noise, and are set in rtl/auroraring_tuner.sv.
+sample. Their cutoffs, set in rtl/auroraring_tuner.sv, follow from 0.40 bits a sample at a false-alarm
+probability of 2^-20 each: 51 equal samples in a row, or 433 equal to the first of a window of 512. The
+model gives 0.33 to 0.72 bits a sample at ss_cold, the corner of least noise, as the tuned mean moves in
+the window, so on the dies of least entropy the false-alarm probability lies above 2^-20; cutoffs for
+0.33 bits would no longer catch a count locked for 53 samples. This stands as an open item.
 
 Corners
 -------
@@ -121,8 +124,8 @@ Figure                                             Limit             Result     
 Ring node frequency, all-zero configuration        500 MHz or more   509.0 (tt), 300.1 (ss_cold), 312.7 (ss_hot),        extracted
                                                                      791.6 (ff_cold), 738.9 MHz (ff_hot)
 Same, kit wiring factor on the ring nodes                            297.5 (ss_cold), 310.1 MHz (ss_hot)                 extracted
-Ring node frequency, tuned configuration           500 MHz or more   510.6 and 508.4 MHz (tt, samples 1 and 2,           extracted
-                                                                     stand-in configuration)
+Ring node frequency, tuned configuration           500 MHz or more   513.6 and 513.7 MHz (tt, samples 1 and 2, each      extracted
+                                                                     in the tuner's pick for its die at ss_cold)
 COUNT against the ring cycles                      0 cycles          0 in 20 races, every corner, samples 1 and 2        extracted
 Race length of those races                         30 to 100         34 to 44 cycles                                     extracted
 Reset plus readout overhead                        30 ns or less     26.2 ns to 27.8 ns                                  extracted
@@ -158,13 +161,11 @@ Item                       Reason
 =========================  ============================================================================
 ring_frequency_zero        300.1 MHz at ss_cold and 312.7 MHz at ss_hot, out of reach for a 4:1
                            transmission-gate stage in this kit; four attempts recorded
-race-tuned-configuration   the race bench's tuned configuration is a stand-in until the tuner picks one
-                           on a model die of the race bench's own netlist
-fault-circuit-model        the planted circuit fault that must move a model figure is not built yet
 extracted-wiring-corners   signoff simulates the extracted capacitors unscaled at the capacitor corners;
                            the race bench prints the scaled ring beside
 health-test-cutoffs        the model's min-entropy at ss_cold (0.33 to 0.35 bits) lies below the 0.40
-                           bits that the cutoffs follow from
+                           bits that the cutoffs follow from, and cutoffs that catch a 53-sample lock need
+                           0.385 bits; out of reach at the default window, three attempts recorded
 =========================  ============================================================================
 
 Plots

@@ -1157,3 +1157,68 @@ noiseless model ran 44 cycles where the transistors ran 42 (sample 1), and 43 wh
 because the Delta that the own and previous inverter form predicts misses the race's own by up to about
 20% there, as the sample bench's checks show. The model's frequency agrees within 0.3% at every run. The
 tuning and throughput rows judge the model, in which each die is tuned on its own Delta.
+
+Characterisation laid out for the nominal ring
+----------------------------------------------
+
+Each characterisation race was laid out from a fixed revolution period a corner (the race bench's nominal
+ring with 3% added), and a race that held fewer than three revolutions failed the bench. This was read in the
+code when the circuit fault for the model rows was planned, and not met in a run: a ring 70% slower, as that
+fault makes it, would have crashed the model bench, and a crash is no catch. A race that ends up short is now
+run once more, laid out from the revolution that it measured with 5% added, and the races that start after
+it take that layout too. Any other failure of a race still fails the bench. With the fault planted, the
+runs at ss_cold on samples 1 and 2 ran three of their eight races a second time, the races that had started
+before the first short one ended (``signoff run signoff/auroraring.toml --only faults -j 8``); on the
+product's ring no race is run twice.
+
+A circuit fault that the model follows
+--------------------------------------
+
+The model's parameters are measured on the same netlist as the transistor ring that it is compared with, so
+a circuit fault moves both, and the frequency agreement cannot see it: with every stage's headers and footers
+drawn an eighth of their width (tests/cases/narrow_stage_supply.patch), the ring ran 171 MHz at ss_cold and the
+model agreed within 0.03% to 0.07%, and the tuner still tuned all 100 dies of each sample. The figure that
+moves is the throughput, which is absolute: 6.11 Mb/s and 6.83 Mb/s on samples 1 and 2 against 10.89 and 11.53
+on the product (``signoff sim signoff/auroraring.toml model --corner ss_cold --samples 2 -j 3`` on a patched
+copy, and the same figures in ``signoff run signoff/auroraring.toml --only faults -j 8``). The fault is
+planted against the throughput row, where it costs about 18 CPU-minutes of CI.
+The element jitter from .noise rose from 105 fs to 268 fs under the fault and the min-entropy to 0.61 to 0.82
+bits a sample, but a slower stage is no way to more entropy here: the tt ring, 509 MHz, has 1.8% to spare.
+
+Tuned configuration from a stand-in to the tuner's pick
+--------------------------------------------------------
+
+The race bench ran its tuned race on a stand-in configuration. It is now a command bench around the same deck,
+benches/race.sp, and races each mismatch sample in the configuration that the RTL tuner picked for the model
+bench's own die of that sample at ss_cold: 0x088d8afb after 23 trials on sample 1 and 0x6487fb38 after 29 on
+sample 2, committed in tests/cases/race_tuned.txt by ``make tuned``. The deck now places the core first, as the
+model bench's decks do, so that the kit draws the same core mismatch for a sample number; the draws of the
+core's first and last device are kept beside each pick, and the race bench fails unless its own draws equal
+them. The draws are the same at every corner for a sample number. Each seeded model bench run prints
+race_pick_differs, judged by the project's row race_tuned_pick, so a change that moves the tuner's pick fails
+until ``make tuned`` is run again. On nominal devices the four inverters agree and no configuration reaches
+the window, so the nominal tuned race runs the pick of sample 1 and says so. At tt the tuned ring ran
+513.6 MHz and 513.7 MHz on samples 1 and 2 (``signoff sim signoff/auroraring.toml race --corner tt --samples 2``).
+
+The first ``make tuned`` stopped after its simulation, because signoff sim exits with an error while the pick
+row has no committed file to compare with, and the picks were never written. The target now goes on past the
+simulation's verdict, and the picks script fails on its own when a run left no accepted configuration or no
+draws in its logs.
+
+Health-test cutoffs at the default window
+-----------------------------------------
+
+Three cutoffs have been tried (1.2, 0.50 and 0.40 bits a sample, in the entry on cutoffs set for more entropy
+than the source has), and the gap between the cutoffs and the model's figure is out of reach at the default
+window. The repetition count test fails a block at C = 1 + ceil(20 / H) equal samples for a false-alarm
+probability of 2^-20, the largest that NIST SP 800-90B recommends. The logic bench's attack pins 53 samples,
+so it is caught only while C is 53 or less, that is for cutoffs from 0.385 bits or more (``python3 -m
+auroraring.entropy cutoffs 0.385`` gives 53 repeats and 437 of 512). The adaptive proportion test cannot make
+up for it: 53 pinned samples in a window of 512 stay far below its cutoff of 433 to 449 unless the pinned
+value is the common one. The model gives 0.33 to 0.72 bits a sample at ss_cold as the tuned mean moves within
+the window, because the spread of the count grows as n^1.5 and depends on sigma_i / t_d alone (auroraring
+architecture, Budgets). Sizing does not move sigma_i / t_d enough: the planted fault with headers and footers
+an eighth of their width raised it by about 45%, at a ring 43% slower, and the tt ring has 1.8% to spare above
+500 MHz. The best that stands is the cutoffs from 0.40 bits, which catch the lock and lie above the model's
+least figure. A wider window is the way to more entropy a sample, at the cost of throughput, and is a mode for
+later work.

@@ -173,8 +173,11 @@ sample bench). Findings F1 to F10 concern the first cut and G1 to G5 the revised
    * - F6
      - The tuned frequency equalled the all-zero one by construction on nominal devices.
      - serious
-     - The tuned configuration is to come from the tuner on a die built from the race bench's netlist.
-     - Row ring_frequency_tuned, pending until the model and tuner exist.
+     - The tuned configuration of each mismatch sample is the RTL tuner's pick for the model bench's own
+       die of that sample at ss_cold, built from the same netlist, committed with the core's draws by
+       ``make tuned``; the race bench fails unless its core drew alike.
+     - Row ring_frequency_tuned (513.6 MHz and 513.7 MHz at tt, samples 1 and 2) and the project's row
+       race_tuned_pick, which fails when the tuner's pick moves away from the committed one.
    * - F7
      - The pulse bench drove the tap node with sharper edges than the ring's.
      - minor
@@ -206,8 +209,10 @@ sample bench). Findings F1 to F10 concern the first cut and G1 to G5 the revised
      - Health-test cutoffs set for the steered stage's entropy would raise ALERT on most blocks.
      - serious
      - The min-entropy comes from .noise on the real node, and the cutoffs follow from it.
-     - Model bench (min_entropy_bits) and the cutoffs in rtl/auroraring_health.sv, set from its least
-       figure at ss_cold (0.40 bits: 51 repeats, 433 of 512). Row logic_bench.
+     - Model bench (min_entropy_bits) and the cutoffs in rtl/auroraring_health.sv, set from 0.40 bits
+       (51 repeats, 433 of 512). Row logic_bench. The model gave 0.35 and 0.33 bits at ss_cold in the CI
+       run of commit 7d17273, below the cutoffs' figure, and that gap is open (signoff/pending,
+       health-test-cutoffs).
    * - G3
      - At 1 ps of element sigma a random configuration hits the window about once in 100,000 trials.
      - serious

@@ -1,10 +1,12 @@
 `timescale 1ns / 1ps
 
 // Repetition count and adaptive proportion tests of NIST SP 800-90B, Section
-// 4.4, on the 3-bit samples. The cutoffs follow from 0.40 bits a sample,
-// below the least min-entropy that the model gives at ss_cold, the corner of
-// least noise (python3 -m auroraring.entropy cutoffs 0.40). Cutoffs set for
-// more entropy than the source has would fail most blocks.
+// 4.4, on the 3-bit samples. The cutoffs follow from 0.40 bits a sample
+// (python3 -m auroraring.entropy cutoffs 0.40). The model gives 0.33 to 0.72
+// bits at ss_cold, the corner of least noise, as the tuned mean moves, so the
+// false-alarm rate lies above 2^-20 on the dies of least entropy; cutoffs for
+// 0.33 bits would not catch a count locked for 53 samples (design notes,
+// 'Health-test cutoffs at the default window').
 module auroraring_health #(
     parameter int REPETITION_CUTOFF = 51,
     parameter int PROPORTION_CUTOFF = 433,

@@ -47,7 +47,7 @@ signoff/pending with its reason.
 |---|---|---|---|
 | Ring node frequency, all-zero configuration | 500 MHz or more | 509.0 MHz (tt), 300.1 MHz (ss_cold), 312.7 MHz (ss_hot), 791.6 MHz (ff_cold), 738.9 MHz (ff_hot); unmet at ss_cold and ss_hot, out of reach | race bench, extracted core, nominal devices |
 | Same, with the kit's wiring factor on the ring nodes | | 297.5 MHz (ss_cold), 310.1 MHz (ss_hot) | race bench, f_zero_capscaled_mhz |
-| Ring node frequency, tuned configuration | 500 MHz or more | 510.6 MHz and 508.4 MHz (tt, samples 1 and 2), on a stand-in configuration | race bench, extracted core |
+| Ring node frequency, tuned configuration | 500 MHz or more | 513.6 MHz and 513.7 MHz (tt, samples 1 and 2), each in the tuner's pick for its own die at ss_cold (0x088d8afb and 0x6487fb38) | race bench, extracted core, picks from `make tuned` |
 | COUNT against the ring cycles | 0 cycles | exact in all 20 races (five corners, samples 1 and 2), under the reading of a cycle as a tap rise that ring node n5 answers | sample bench, whole circuit |
 | Race length of the COUNT races | 30 to 100 cycles | 34 to 44 cycles, each sample one race narrowing the high tap phase and one the low | sample bench |
 | Reset plus readout overhead | 30 ns or less | 26.2 ns to 27.8 ns (the larger of the measured one and the 255-to-256 settling, one CLK period and the capture-to-START delay) | sample bench |
@@ -69,7 +69,7 @@ signoff/pending with its reason.
 | Controller flow: violations, setup and hold slack | 0, not negative | 0 violations, setup slack 0.172 ns, hold slack 0.118 ns | flow bench, slow and fast corners, 5% derate |
 | Counter held at 511 for 40 ns, running and stopped | 0 failed checks | 0 at every corner | saturate bench (row of the project's own) |
 | Count held with the tap stopped for 40 ns | 0 errors | 0 at every corner | pulse bench (row of the project's own) |
-| Planted faults | each fails its row | ring turn via left out fails LVS, NAND B drawn weak fails injection_skew_core, two-read stop rule fails the stop-rule test, CFG_IN write that keeps the block fails logic_bench | faults of both configurations |
+| Planted faults | each fails its row | ring turn via left out fails LVS, NAND B drawn weak fails injection_skew_core, stage headers and footers drawn an eighth of their width fail throughput (6.11 and 6.83 Mb/s), two-read stop rule fails the stop-rule test, CFG_IN write that keeps the block fails logic_bench | faults of both configurations |
 | Element sigma(t_f - t_r), stage inverters | 2.5 ps or more at ss_cold | 3.69 ps and 3.65 ps (ss_cold), 3.60 ps and 3.39 ps (ss_hot), 2.34 ps and 2.18 ps (tt) | sample bench characterisation |
 | Prediction of Delta against the checks, rms | 3 ps aim | 1.3 ps to 1.4 ps (tt), 2.5 ps and 3.7 ps (ss_cold), 2.9 ps and 2.0 ps (ss_hot), 1.0 ps to 1.8 ps (ff corners) | sample bench |
 | Runt thresholds, stage 5 against tap buffer and counter | 40 mV gap | worst gap 26.6 mV (ff_hot, high phase) | `make runt`, five corners, both phases |
@@ -82,8 +82,10 @@ The ring-frequency row is unmet at ss_cold and ss_hot. No 4:1 transmission-gate 
 slow corners in this kit, and four attempts are recorded in the design notes ('Ring frequency attempts').
 The folded tile meets 500 MHz at tt on the extracted core and keeps the ring above the 245 MHz that the
 throughput row needs at ss_cold at a mean of 85. The model's min-entropy per sample came out below the 0.40
-bits that the health tests' cutoffs follow from, and that is listed with the other open items in
-signoff/pending. The two stretch rows are printed and missed.
+bits that the health tests' cutoffs follow from. Cutoffs that catch the logic bench's 53-sample lock need
+0.385 bits or more, which the model does not give at every tuned mean of the default window, so that gap
+stands in signoff/pending as out of reach, with three recorded attempts. The two stretch rows are printed
+and missed.
 
 
 ## Use
@@ -108,6 +110,7 @@ and runs `signoff run` on every configuration in signoff/):
 | `make rules` | LU.b and wide-line spacing measured on the core's GDS |
 | `make model` | the model fitted at every corner, and with the tuner on both mismatch samples at ss_cold |
 | `make tune DIES=100 CORNER=ss_cold` | the tuning yield over DIES model dies, with the misses by die |
+| `make tuned` | the race bench's tuned configurations: the tuner's pick for the model bench's own die at ss_cold on samples 1 and 2, written to tests/cases/race_tuned.txt |
 | `make flow` | the controller through the stock OpenROAD flow |
 | `make datasheet` | the datasheet's plots from the last sign-off run |
 | `make stage`, `make floor` | stage delay, FO4 and transmission-gate resistance at tt, ss_cold and ss_hot |
@@ -129,7 +132,7 @@ corners to the sign-off one.
 | benches/ | ngspice decks of the race, skew, supply current, saturation, pulse, stage and floor benches, the synchronizer and runt benches, and the configuration of the benches outside CI |
 | flow/ | the controller's configuration and constraints for the stock OpenROAD flow |
 | layout/ | gdstk script of the core, its plot, and the project's own measurement of LU.b and the wide-line spacing rules |
-| auroraring/ | waveform measurements, the sample, model, logic and flow benches, the ring node wiring, the jitter estimate, the model dies, and the entropy and NIST tests |
+| auroraring/ | waveform measurements, the race, sample, model, logic and flow benches, the race bench's picks, the ring node wiring, the jitter estimate, the model dies, and the entropy and NIST tests |
 | tests/ | Python tests, Icarus and Verilator benches (tests/rtl) and the project's own test inputs (tests/cases) |
 | signoff/ | the sign-off configurations of the IP and of the core alone, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, plots and their generator |
