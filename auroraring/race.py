@@ -7,9 +7,7 @@ bench's decks do, so a sample draws the same core here; the bench fails unless t
 devices the four inverters of a stage agree and the tuner finds no window, so the tuned race there runs the
 pick of sample 1, and says so."""
 
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -58,19 +56,6 @@ def figures_of(log):
     return found
 
 
-def run(folder):
-    with open(folder / "race.log", "w") as log_file:
-        process = subprocess.Popen(["ngspice", "-b", "race.sp"], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    log = (folder / "race.log").read_text(errors="replace")
-    print(f"# cpu race {usage.ru_utime + usage.ru_stime:.1f} s", flush=True)
-    found = sample.ERRORS.search(log)
-    code = os.waitstatus_to_exitcode(status)
-    if code != 0 or found:
-        raise BenchError(f"ngspice failed ({found[0].strip() if found else f'exit code {code}'}); see {folder}/race.log")
-    return log
-
-
 def main():
     setting = sample.Setting()
     chosen = picks.read(setting.root / picks.FILE)
@@ -80,7 +65,7 @@ def main():
     pick = chosen[number]
     (setting.folder / "race_setting.spice").write_text(setting_text(setting, pick))
     (setting.folder / "race.sp").write_text(deck_text(setting))
-    log = run(setting.folder)
+    log, _ = sample.ngspice("race", setting.folder, "race")
     if setting.seed > 0:
         drawn = tuple(value for _, value in sample.draws(log))
         if drawn != pick.draws:

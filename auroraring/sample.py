@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import waveform
+from . import slots, waveform
 from .waveform import RING, MeasureError
 
 CLK_PERIOD = 5e-9
@@ -657,19 +657,26 @@ def record_draws(setting, name, kind, log):
     setting.draws.setdefault(kind, found)
 
 
-def run_ngspice(setting, name, folder, stem):
-    with open(folder / f"{stem}.log", "w") as log_file:
+def ngspice(name, folder, stem):
+    """Runs ngspice on folder/stem.sp in a slot of the machine-wide count, writes folder/stem.log, prints the
+    run's CPU time and fails on an error. Returns the log's text and the CPU time."""
+    with slots.slot(), open(folder / f"{stem}.log", "w") as log_file:
         process = subprocess.Popen(["ngspice", "-b", f"{stem}.sp"], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
+    code = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
-    setting.cpu_seconds.append((name, cpu))
     print(f"# cpu {name} {cpu:.1f} s", flush=True)
     log = (folder / f"{stem}.log").read_text(errors="replace")
     found = ERRORS.search(log)
-    if process.returncode != 0 or found:
-        raise BenchError(f"ngspice run {name} failed ({found[0].strip() if found else f'exit code {process.returncode}'}); "
+    if code != 0 or found:
+        raise BenchError(f"ngspice run {name} failed ({found[0].strip() if found else f'exit code {code}'}); "
                          f"see {folder / stem}.log")
+    return log, cpu
+
+
+def run_ngspice(setting, name, folder, stem):
+    _, cpu = ngspice(name, folder, stem)
+    setting.cpu_seconds.append((name, cpu))
     return read_table(folder / f"{stem}.txt")
 
 
