@@ -1222,3 +1222,24 @@ an eighth of their width raised it by about 45%, at a ring 43% slower, and the t
 500 MHz. The best that stands is the cutoffs from 0.40 bits, which catch the lock and lie above the model's
 least figure. A wider window is the way to more entropy a sample, at the cost of throughput, and is a mode for
 later work.
+
+CI over its CPU budget
+----------------------
+
+``.ci/run`` on a clean clone of commit 214a581 with an empty HOME passed in 53.6 minutes but took 364.7
+CPU-minutes against the budget of 300 (272.5 for commit 7d17273). Its figures equal those of 7d17273 to the
+last printed digit, so the runs did the same work, yet the ten sample runs took 218.4 CPU-minutes against 175
+and the seven model bench runs 38.1 against about 32: the same work cost about 24% more CPU on the machine
+that day. The race bench's nominal run at tt took 45 s of CPU at about 09:05 beside two other runs, and 62 s
+at 10:25 alone on an idle machine, with the same deck. The planted fault narrow_stage_supply adds 20.4 CPU-minutes (its two model bench
+runs at ss_cold, where the slower ring takes longer and three characterisation races run twice). At the
+speed of the run of 7d17273 the whole would come to about 294 CPU-minutes.
+
+Runs that outnumber the cores also cost more: eight copies of the race bench's tt run at once took 58 s to
+73 s of CPU each, four at once 51 s to 55 s. CI had run both configurations with 12 jobs each, and each
+sample or model bench starts up to three ngspice runs, so about 19 runs shared 8 cores. The project's
+ngspice runs now take one of a fixed count of slots, one a core (auroraring/slots.py), and the core's
+configuration runs on two jobs. The CI run of commit 395400f with the slots took 366.1 CPU-minutes and 55.2
+minutes, no better on 8 cores; the sample runs came to 215.9 CPU-minutes. The slots stay, because they keep
+a machine of 2 cores from running nine ngspice runs at once. No bench does less work than before, and the
+budget is missed on this machine; it stands in signoff/pending as ci-cpu-budget.

@@ -326,6 +326,12 @@ prediction of Delta from the own and previous inverter form missed the checks by
 tt and at the fast corners, 2.0 ps and 2.9 ps at ss_hot, and 2.5 ps and 3.7 ps at ss_cold, where the 3 ps aim
 is missed on mismatch sample 2. No sample needed a second check run.
 
+The CI runs of commits 214a581 and 395400f, which add the tuner's picks to the race bench (F6) and the
+planted fault narrow_stage_supply, gave the same figures to the last printed digit, and the tuned ring ran
+513.6 MHz and 513.7 MHz at tt. They took 364.7 and 366.1 CPU-minutes and 53.6 and 55.2 minutes, over the
+300 CPU-minute budget; the same sample and model runs cost 24% more CPU on the machine than in the run of
+7d17273 (design notes, 'CI over its CPU budget').
+
 Recorded runs
 -------------
 
