@@ -233,7 +233,7 @@ def main():
     if committed is None:
         print(f"# race bench: no pick for sample {setting.seed} is committed in {picks.FILE}")
     else:
-        drawn = tuple(value for _, value in setting.draws[sample.CORE])
+        drawn = sample.draw_values(setting.draws[sample.CORE])
         differs = committed.config != own_run["config"] or committed.draws != drawn
         print(f"# race bench: committed pick 0x{committed.config:08x}, this run's 0x{own_run['config']:08x}, core draws "
               f"{'equal' if committed.draws == drawn else 'different'}")

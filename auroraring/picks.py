@@ -44,7 +44,7 @@ def of_run(folder, sample_number):
     if len(found) != 1:
         raise BenchError(f"{log} names {len(found)} accepted configurations of its own die, not one")
     config, trials = found[0]
-    draws = [value for _, value in sample.draws(race_log.read_text(errors="replace"))]
+    draws = sample.draw_values(sample.draws(race_log.read_text(errors="replace")))
     return Pick(sample_number, int(config, 16), int(trials), draws)
 
 

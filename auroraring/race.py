@@ -67,7 +67,7 @@ def main():
     (setting.folder / "race.sp").write_text(deck_text(setting))
     log, _ = sample.ngspice("race", setting.folder, "race")
     if setting.seed > 0:
-        drawn = tuple(value for _, value in sample.draws(log))
+        drawn = sample.draw_values(sample.draws(log))
         if drawn != pick.draws:
             raise BenchError(f"the core's end devices drew {' '.join(drawn)} here and {' '.join(pick.draws)} in the model "
                              f"bench run that picked 0x{pick.config:08x}, so the pick is not this die's")

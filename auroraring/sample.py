@@ -166,6 +166,11 @@ def draws(log):
     return tuple(values)
 
 
+def draw_values(drawn):
+    """The eight values of draws(), without their names, as the race bench's picks keep them."""
+    return tuple(value for _, value in drawn)
+
+
 # element delays
 
 def stage_choices(config):
