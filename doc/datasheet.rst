@@ -112,7 +112,7 @@ ff_hot   ff       1.32 V  120 C        bcs
 Results
 -------
 
-Every figure comes from the CI run of commit 395400f (``.ci/run``, which runs ``signoff run`` on both
+Every figure comes from the CI run of commit 7122fc4 (``.ci/run``, which runs ``signoff run`` on both
 sign-off configurations) unless its row names another command. Transistor figures simulate the extracted
 core with the counter and synchronizer schematics, nominal devices unless mismatch samples are named. Model
 figures come from the real-number model whose parameters the model bench measured at the same corner and
@@ -166,7 +166,7 @@ extracted-wiring-corners   signoff simulates the extracted capacitors unscaled a
 health-test-cutoffs        the model's min-entropy at ss_cold (0.33 to 0.35 bits) lies below the 0.40
                            bits that the cutoffs follow from, and cutoffs that catch a 53-sample lock need
                            0.385 bits; out of reach at the default window, three attempts recorded
-ci-cpu-budget              CI took 366.1 CPU-minutes against 300 on this machine, where the same runs cost
+ci-cpu-budget              CI took 388.7 CPU-minutes against 300 on this machine, where the same runs cost
                            about 24% more CPU than in an earlier run
 =========================  ============================================================================
 
@@ -179,14 +179,14 @@ each.
 .. image:: ring_frequency.png
 
 Ring node frequency of the all-zero configuration at every corner (race bench, extracted core, nominal
-devices, CI run of commit 395400f).
+devices, CI run of commit 7122fc4).
 
 .. image:: counts.png
 
 Counts of the model die of ss_cold mismatch sample 1 before and after tuning (model bench, CI run of commit
-395400f).
+7122fc4).
 
 .. image:: tuning_trials.png
 
 Trials that the tuner took on each of 100 model dies drawn from the scatter of ss_cold mismatch sample 1
-(model bench, CI run of commit 395400f).
+(model bench, CI run of commit 7122fc4).

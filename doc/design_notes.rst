@@ -1242,4 +1242,24 @@ ngspice runs now take one of a fixed count of slots, one a core (auroraring/slot
 configuration runs on two jobs. The CI run of commit 395400f with the slots took 366.1 CPU-minutes and 55.2
 minutes, no better on 8 cores; the sample runs came to 215.9 CPU-minutes. The slots stay, because they keep
 a machine of 2 cores from running nine ngspice runs at once. No bench does less work than before, and the
-budget is missed on this machine; it stands in signoff/pending as ci-cpu-budget.
+budget is missed on this machine; it stands in signoff/pending as ci-cpu-budget. The last CI run, of commit
+7122fc4, took 388.7 CPU-minutes and 58.0 minutes with the same figures (sample runs 230.0 CPU-minutes).
+
+A fault checked alone re-ran the whole specification
+----------------------------------------------------
+
+To see the planted fault narrow_stage_supply caught before CI, ``signoff run signoff/auroraring.toml --only
+faults -j 8`` was run. Its fault run finished in about seven minutes with throughput failing (6.112 Mb/s and
+6.83 Mb/s), but signoff then ran every row of the specification on the clean project as the baseline, on two
+jobs, which would have taken hours; the run was stopped after about 20 minutes. A fault is now checked
+while designing by ``signoff sim`` of its row's bench on a patched copy, and caught in CI, where the rows of
+the same run are the baseline.
+
+Stop-rule patch applied with fuzz
+---------------------------------
+
+The planted stop-rule fault, tests/cases/two_read_stop_rule.patch, no longer applied with ``git apply``
+after the sampler gained the waiting state: its trailing context had moved, and ``patch`` applied it with a
+fuzz of 2. The change it makes was the right one, but a patch that only fuzz places can land elsewhere
+after the next edit. It is now made again from the sampler as it stands, with the same change, and all six
+patches in tests/cases passed ``git apply --check`` on commit 214a581.

@@ -330,7 +330,8 @@ The CI runs of commits 214a581 and 395400f, which add the tuner's picks to the r
 planted fault narrow_stage_supply, gave the same figures to the last printed digit, and the tuned ring ran
 513.6 MHz and 513.7 MHz at tt. They took 364.7 and 366.1 CPU-minutes and 53.6 and 55.2 minutes, over the
 300 CPU-minute budget; the same sample and model runs cost 24% more CPU on the machine than in the run of
-7d17273 (design notes, 'CI over its CPU budget').
+7d17273 (design notes, 'CI over its CPU budget'). The CI run of commit 7122fc4, after a review that changed
+no behaviour, gave the same figures again in 58.0 minutes and 388.7 CPU-minutes.
 
 Recorded runs
 -------------

@@ -34,7 +34,7 @@ image below.
 
 ## Results
 
-Every figure below comes from the CI run of commit 395400f (`.ci/run` on a clean clone with an empty
+Every figure below comes from the CI run of commit 7122fc4 (`.ci/run` on a clean clone with an empty
 HOME, which runs `signoff run` on signoff/auroraring.toml and signoff/core.toml side by side on 8 cores),
 unless its row names another command. The whole-circuit benches simulate the extracted core (capacitance
 only) with the counter and synchronizer schematics. Every simulation uses the trapezoidal method with reltol
@@ -76,7 +76,7 @@ signoff/pending with its reason.
 | Shortest tap phase counted | 2 element delays / 1.3 | 357.1 ps high and 377.0 ps low against 373.7 ps (ss_hot), 130.9 ps and 145.0 ps against 145.0 ps (ff_cold) | `make pulse` |
 | Stop rule, races cut short | 0 | 0 of 8,000 (four revolution periods); the two-read rule cuts 6,787 | `make test` |
 | Synchronizer | | flop time constant 266 ps at ss_cold; two-rank chain 3.3 s between failures of continuous racing there | `make synchronizer` |
-| CI | 60 min and 300 CPU-minutes | 55.2 minutes and 366.1 CPU-minutes on 8 cores, over the CPU budget (the ten sample runs 1,063 s to 1,695 s each, 215.9 CPU-minutes; the same runs took 175 CPU-minutes in the CI run of commit 7d17273, 272.5 in all); SIGNOFF OPEN for signoff/auroraring.toml, SIGNOFF PASS for signoff/core.toml | `.ci/run` |
+| CI | 60 min and 300 CPU-minutes | 58.0 minutes and 388.7 CPU-minutes on 8 cores, over the CPU budget (the ten sample runs 1,109 s to 1,694 s each, 230.0 CPU-minutes; the same runs took 175 CPU-minutes in the CI run of commit 7d17273, 272.5 in all); SIGNOFF OPEN for signoff/auroraring.toml, SIGNOFF PASS for signoff/core.toml | `.ci/run` |
 
 The ring-frequency row is unmet at ss_cold and ss_hot. No 4:1 transmission-gate stage reaches 500 MHz at the
 slow corners in this kit, and four attempts are recorded in the design notes ('Ring frequency attempts').
@@ -85,7 +85,7 @@ throughput row needs at ss_cold at a mean of 85. The model's min-entropy per sam
 bits that the health tests' cutoffs follow from. Cutoffs that catch the logic bench's 53-sample lock need
 0.385 bits or more, which the model does not give at every tuned mean of the default window, so that gap
 stands in signoff/pending as out of reach, with three recorded attempts. The two stretch rows are printed
-and missed. CI took 366.1 CPU-minutes against its budget of 300: the same runs cost about 24% more CPU on
+and missed. CI took 388.7 CPU-minutes against its budget of 300: the same runs cost about 24% more CPU on
 this machine than in the run of commit 7d17273, and the planted model fault adds about 20 CPU-minutes. That
 miss stands in signoff/pending as ci-cpu-budget, and the design notes ('CI over its CPU budget') give the
 measurements.
