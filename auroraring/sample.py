@@ -84,7 +84,9 @@ def ring_nodes(kind):
 
 
 class Setting:
-    def __init__(self):
+    """The run that signoff set up. Without core, the bench simulates no core and needs no co-simulation."""
+
+    def __init__(self, core=True):
         try:
             self.root = Path.cwd()
             self.folder = Path(os.environ["SIGNOFF_DIR"])
@@ -97,13 +99,13 @@ class Setting:
             raise BenchError(f"the bench runs under signoff, which sets SIGNOFF_DIR and the rest: {error}") from None
         self.kit_cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
         self.cosim = self.root / "build/rtl/auroraring_cosim.vvp"
-        for path in (self.header, self.netlist, self.kit_cells, self.cosim):
+        for path in (self.header, self.netlist, self.kit_cells) + ((self.cosim,) if core else ()):
             if not path.is_file():
                 raise BenchError(f"missing file {path}")
         self.revolution_estimate = REVOLUTION_ESTIMATE.get(self.corner, REVOLUTION_DEFAULT)
         self.cpu_seconds = []
         self.reference_decks = {}
-        self.draw_devices = end_devices(self.netlist.read_text(), "auroraring_core")
+        self.draw_devices = end_devices(self.netlist.read_text(), "auroraring_core") if core else []
         self.draws = {}
 
 
