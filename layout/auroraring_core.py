@@ -619,7 +619,7 @@ def buffer_cell():
 # row end: the ring turns to the other row, and the tap buffer (or, turned, its dummy) hangs on
 # the turning node; stages 0 and 1 sit in the top row, stages 2 and 3 in the bottom row
 
-TAP_BUFFER = [(0.3, 0.3), (0.8, 1.1), (1.3, 1.8), (2.0, 2.8)]  # n and p widths of each stage, um
+TAP_BUFFER = [(1.2, 1.2), (3.2, 4.4), (1.6, 2.2), (2.0, 2.8)]  # n and p widths of each stage, um
 DUMMY_LOAD = [(1.0, 1.0), (1.2, 1.2)]  # the counter's clock gates, n and p widths, um
 TURN_X = 0.25
 TAP_BASE = 0.75
