@@ -24,7 +24,7 @@ typ: rtl
 	signoff sim $(CONFIG) sample current --corner tt -j $(JOBS) --out build/typ
 
 corners: rtl
-	signoff sim $(CONFIG) race skew sample current saturate pulse --corner $(CORNERS) -j $(JOBS) --out build/corners
+	signoff sim $(CONFIG) race sample current saturate pulse pulsesweep --corner $(CORNERS) -j $(JOBS) --out build/corners
 
 # drawn core: layout, DRC, LVS, extraction and the skew row
 CORE_GDS := build/gds/auroraring_core.gds
