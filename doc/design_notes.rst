@@ -1245,6 +1245,12 @@ a machine of 2 cores from running nine ngspice runs at once. No bench does less 
 budget is missed on this machine; it stands in signoff/pending as ci-cpu-budget. The last CI run, of commit
 7122fc4, took 388.7 CPU-minutes and 58.0 minutes with the same figures (sample runs 230.0 CPU-minutes).
 
+The CI run of commit 205e84c took 415.5 CPU-minutes and 61.4 minutes against the budget of 180 CPU-minutes and
+30 minutes that CI within two cores needs. The ten sample runs took 231.4 CPU-minutes and the seven model
+bench runs 38.7. The race bench now races both mismatch samples at every corner as well as the nominal core,
+15 runs and 40.6 CPU-minutes against 7 runs before, the pulse sweep bench adds 13.0 CPU-minutes, and the
+whole circuit's skew deck, 150 runs, left the run when the skew row moved to the core.
+
 A fault checked alone re-ran the whole specification
 ----------------------------------------------------
 
@@ -1263,3 +1269,108 @@ after the sampler gained the waiting state: its trailing context had moved, and 
 fuzz of 2. The change it makes was the right one, but a patch that only fuzz places can land elsewhere
 after the next edit. It is now made again from the sampler as it stands, with the same change, and all six
 patches in tests/cases passed ``git apply --check`` on commit 214a581.
+
+COUNT one short at the end of a narrowing low tap phase
+--------------------------------------------------------
+
+Whole-circuit races with the extracted core, the counter and synchronizer schematics and the controller in
+d_cosim published COUNT one short where the race ended in a narrowing low tap phase: 51 for 52 ring cycles at
+ss_cold on a mismatch sample (configuration 0xdbd45da6) and 34 for 35 at ff_cold on sample 1 (0x94b42c4b). In
+the last cycle the tap node fell below 20% of VDD and stage 5 answered the dip across VDD/2, but bit 0 did not
+toggle. Shorter races at tt and ss_hot ended the same way, and every race that ended in a narrowing high phase
+counted exactly. None of the sign-off races had ended in that band, ``make pulse`` ran only at ss_hot and
+ff_cold, and ``make runt`` bisects one pulse shape, whose 21.7 mV gap at ss_cold hid how far the counter lagged.
+
+The pulse sweep bench (``auroraring/pulsesweep.py``, row tap_pulses_counted) shows the fault on nominal devices.
+It sends trains of single phases through the pulse bench's circuit, a coarse train from 1.5 to 2.8 element
+delays and a fine one on a grid of a hundredth of an element delay through the span where stage 5 and the
+counter start to respond, each fine width twice, at every corner and in both phases. Each pulse is judged on its
+own: its depth at the tap node, whether it reaches 20% (low phase) or 80% (high phase) of VDD there, whether
+n5 crosses VDD/2, and the toggles of bit 0 that follow it. On the 0.3/0.3 um first stage it found 7 pulses at
+ss_cold in the low phase that reached 20% of VDD, that stage 5 answered and that COUNT missed: stage 5
+answered dips from 373.8 mV below VDD/2 and the counter counted from 394.8 mV. In the high phase stage 5
+answered from 256.1 mV and the counter from 278.0 mV, all below the 80% line
+(``signoff sim signoff/auroraring.toml pulsesweep --corner ss_cold`` at commit b67f860).
+
+The counter needed runts 2 mV to 8 mV deeper than those that switched the tap buffer's output, so the
+buffer's first stage decided.
+Scratch trains of the same circuit (one pulse a width, 0.5 ps to 1.2 ps apart, nominal devices) gave these
+gaps, the counter's threshold less stage 5's in mV, high phase / low phase. The first stage's width is given
+with the second stage's; the third and fourth stages are 1.3/1.8 and 2.0/2.8 um unless named.
+
+==========================================  ===========  ===========  ===========  ===========  ===========
+First stage, second stage, n/p (um)         tt           ss_cold      ss_hot       ff_cold      ff_hot
+==========================================  ===========  ===========  ===========  ===========  ===========
+0.3/0.3, 0.8/1.1 (the earlier buffer)       -3 / -2      +21 / +22    +9 / 0       -15 / 0      -21 / -13
+0.4/0.4, 0.8/1.1                            -25 / -48    0 / -14      -16 / -41    -35 / -49    -50 / -56
+0.3/0.3, 0.5/0.7                            -33 / -60    -5 / -19     -20 / -46    -45 / -62    -55 / -63
+0.45/0.45, 1.2/1.65                         -6 / -14     +12 / +5     +3 / -19     -13 / -11    -24 / -24
+0.6/0.6, 1.6/2.2                            -12 / -25    +7 / -5      -9 / -29     -16 / -17    -31 / -29
+0.9/0.9, 2.4/3.3                            -20 / -29    -5 / -14     -20 / -33    -23 / -25    -33 / -33
+1.2/1.2, 3.2/4.4, third 1.6/2.2 (adopted)   -28 / -32    -11 / -18    -25 / -37    -30 / -22    -39 / -37
+0.9/0.9, 1.6/2.2                            -56 / -86    -31 / -54    -50 / -82    -62 / -78    -75 / -90
+==========================================  ===========  ===========  ===========  ===========  ===========
+
+A smaller second stage or a wider first stage alone makes the counter more sensitive everywhere, and most at the
+fast corners, so ss_cold stays the last to follow. Widening the first stage at a fixed ratio to its load moves
+ss_cold most, so the minimum devices were what lagged at 1.08 V and -40 C against stage 5's 2.4/3 um inverter.
+The TSPC was also tried with its input and precharge devices widened (x pull-ups 1.0 to 1.6 um, y precharge
+1.2 to 1.8 um) behind the adopted buffer. It moved the gaps by 3 mV at most and was not kept, because the
+buffer's first stage sets the threshold.
+
+The adopted buffer is 1.2/1.2, 3.2/4.4, 1.6/2.2 and 2.0/2.8 um, drawn with its second stage in two fingers in
+both row ends. DRC, LVS and extraction of the core pass (``signoff run signoff/core.toml --only drc,lvs,pex``),
+and the worst ring node, the dummy's n13, carries 4.92 fF against 4.87 fF before (``signoff sim
+signoff/core.toml wiring``). The first stage puts 2.4 um of gate on n4 and on n13, where it put 0.6 um.
+``make runt`` (nominal devices, 3.2 fF on a ring node and 4.85 fF on the tap node) gives:
+
+=======  =====  ============  ============  ========  =======
+Corner   Phase  Stage 5 (mV)  Counter (mV)  Gap (mV)  CPU (s)
+=======  =====  ============  ============  ========  =======
+tt       high   216.3         188.3         -28.0     133
+tt       low    359.9         323.6         -36.4     130
+ss_cold  high   249.7         239.0         -10.7     147
+ss_cold  low    363.7         345.4         -18.3     131
+ss_hot   high   207.8         181.9         -25.8     139
+ss_hot   low    336.5         297.2         -39.2     161
+ff_cold  high   234.1         202.0         -32.2     97
+ff_cold  low    370.4         341.4         -29.0     118
+ff_hot   high   211.4         167.9         -43.5     129
+ff_hot   low    340.0         302.1         -37.9     106
+=======  =====  ============  ============  ========  =======
+
+The counter now counts every runt that stage 5 answers, with 10.7 mV to spare at the least (ss_cold, high
+phase). The gap spreads by 33 mV across the corners in the high phase, so the fast and hot corner lies 3.5 mV
+past the 40 mV budget, on the side where the counter counts a runt that stage 5 does not answer. A band of
+43.5 mV is about 0.07 of an element, so about 0.4% of the races at ff_hot that end in a narrowing high phase
+can publish one count more than the reading gives. In the scratch trains the 0.9/0.9 um stage, whose gaps are
+about 6 mV smaller, left ss_cold 4.7 mV from a miss, so the margin on the side of a missed count was kept.
+
+``make pulse`` counts phases down to 332.4 ps high and 360.3 ps low at ss_hot and 126.7 ps and 142.3 ps at
+ff_cold, against budgets of 384.3 ps and 150.4 ps, and no pulse that stage 5 passed was missed at either corner;
+the stage delay into the tap node, on which the budget rests, rose from 242.9 ps to 249.8 ps at ss_hot with the
+heavier tap node. The pulse bench's retention runs and the saturate bench gave no error at any corner, and the
+supply current at tt rose from 705.4 uA to 727.7 uA (``signoff sim signoff/auroraring.toml current saturate
+pulse`` at every corner). The race bench gives 505.6 MHz at tt, 298.1 MHz at ss_cold, 310.7 MHz at ss_hot,
+786.4 MHz at ff_cold and 734.1 MHz at ff_hot on nominal devices, 0.6% to 0.7% below the earlier core.
+
+The extracted core has 956 devices, four more than before, and the kit draws its mismatch per device in the
+order of the netlist, so the draws fall otherwise (the core's last device drew other values) and mismatch
+samples 1 and 2 are other dies than before. ``make tuned`` picked 0xf59f3dc2 after 13 trials and 0x09a501dc after 1 trial for them.
+
+In the CI run of commit 205e84c the pulse sweep bench found no error at any corner. Its thresholds, depths
+at the tap node in mV, stage 5 against the counter:
+
+=======  ===============  ===============  =======
+Corner   High phase       Low phase        CPU (s)
+=======  ===============  ===============  =======
+tt       222.7 / 194.2    369.7 / 326.8    156
+ss_cold  250.3 / 242.8    368.3 / 346.9    191
+ss_hot   209.3 / 184.6    341.3 / 303.7    205
+ff_cold  235.2 / 212.1    375.3 / 351.2    107
+ff_hot   214.0 / 171.3    342.1 / 300.7    119
+=======  ===============  ===============  =======
+
+The train's pulses put the counter 7.5 mV below stage 5 at ss_cold in the high phase, 3.2 mV closer than the
+single runt of ``make runt``. The same run counted all 20 sample bench races exactly (32 to 44 cycles), and
+the bench adds 13.0 CPU-minutes to CI.

@@ -251,8 +251,9 @@ budgets, characterisation). Findings H1 to H11 concern that core and the revisio
        tap buffer did not count them, so COUNT read one short.
      - serious
      - A cycle is a tap rise that ring node n5 answers with its own fall. The tap buffer's first stage
-       is 0.3/0.3 um, which puts its runt thresholds within 26.6 mV of stage 5's at every corner and
-       for both phases (budget 40 mV). No replica of a ring element stands in front of the buffer.
+       is 1.2/1.2 um into 3.2/4.4 um, which puts the counter's runt thresholds 10.7 mV to 43.5 mV below
+       stage 5's at every corner and for both phases, 3.5 mV past the 40 mV budget at ff_hot (H12). No
+       replica of a ring element stands in front of the buffer.
      - Rows count_exact_typical and count_exact, the tests of the reading in tests/test_waveform.py,
        ``make runt`` (design notes, 'Runt thresholds of stage 5 and the tap buffer').
    * - H2
@@ -317,6 +318,12 @@ budgets, characterisation). Findings H1 to H11 concern that core and the revisio
      - The race bench prints f_zero_capscaled_mhz with the kit's factor carried on the extracted ring node
        wiring, 296.8 MHz at ss_cold and 309.4 MHz at ss_hot against 299.4 MHz and 312.0 MHz unscaled.
      - Race bench; a 'tool:' row in signoff/pending.
+   * - H12
+     - Races ending in a narrowing low tap phase at ss_cold and ff_cold counted one short; the 0.3/0.3 um
+       first stage needed deeper dips than stage 5.
+     - serious
+     - First stage 1.2/1.2 um into 3.2/4.4 um.
+     - Row tap_pulses_counted, ``make runt``.
 
 The CI run of commit 7d17273 (``.ci/run`` on a clean clone with an empty HOME, 8 cores) covers H1 to H4, H6
 and H10 on the folded core. Its ten sample runs counted every race exactly (34 to 44 cycles, one narrowing
