@@ -142,7 +142,7 @@ Injection skew, 30 samples a corner                5 ps or less      3.32 ps wor
                                                                      dummy loads
 Supply current while racing, tt                    1 mA or less      727.7 uA                                            extracted
 Ring node wiring, worst node                       5 fF or less      4.92 fF                                             extracted
-Tap pulses answered by stage 5 and not counted     0                 0 at every corner, both phases                      schematic
+Tap pulses missed or miscounted by the counter     0                 0 at every corner, both phases                      schematic
 Model against transistor ring frequency            3% or less        0.28% worst (ff_hot)                                model
 Raw throughput, 3 bits a sample, ss_cold           8 Mb/s or more    10.72 and 10.82 Mb/s                                model
 Tuning within 500 trials, 100 dies, ss_cold        95% or more       100% on both samples                                model
