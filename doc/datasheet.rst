@@ -77,8 +77,8 @@ counter counts every ring cycle at the tap, a rising crossing of VDD/2 that the 
 the ring collapses the count stops, or it saturates at 511 as a timeout. The last pulse of a race can die at
 the tap as a runt. The counter counts every runt that the next ring node answers. It also counts a runt
 that the next node does not answer if the runt falls short of the answered ones by less than 10.7 mV to
-43.5 mV, depending on the corner, so a race that ends in such a runt publishes one count more than the ring
-carried. The sampler compares each
+43.5 mV, depending on the corner (``make runt``, nominal devices), so a race that ends in such a runt
+publishes one count more than the ring carried. The sampler compares each
 COUNT_SYNC value with the two before it and lowers START on the CLK edge where three consecutive reads
 agree, because a read taken while the ripple counter settles can equal the read before it. That value is
 published on COUNT and RANDOM with RANDOM_VALID, and START rises again on the next edge.
